@@ -1,0 +1,162 @@
+Slice layout
+============
+
+The drawn slice (cell ``slice8``) holds pixels 1 to 8 of the row side by
+side, each one exactly the pixel schematic. Magic draws it from the script
+in ``layout/``, placing every transistor with the kit's own device
+generators and every wire and via from the script. Pixel k's lateral
+transistor joins its H to pixel k+1's H where the two pixels meet, and the
+ends of that chain are the ports HL and HR.
+
+.. image:: slice8_layout.png
+   :alt: The eight pixels of slice8, mirror arrays at the bottom and photoreceptors at the top
+
+Ports
+-----
+
+Every port is labelled on its metal3 track in the top cell. The supplies and
+bias lines are tracks that cross all eight pixels, so the row above can reach
+them at either end.
+
+===================================  ==================================================
+Ports                                Where
+===================================  ==================================================
+PD1 to PD8, EDGE1 to EDGE8           one track each in its own pixel
+HL, HR                               the H track at the left edge, the HR track at the right edge
+VDD, VSS, VFL, VBL                   tracks between the comparator and the network rows
+TRIM0 to TRIM3, VB                   tracks between the cascode and the comparator rows
+VG, VF, VA, VBH                      tracks under the photoreceptor
+===================================  ==================================================
+
+Pixel floorplan
+---------------
+
+A pixel is 67.6 um wide and 85.4 um tall. Its devices sit in five bands,
+listed here from the bottom. A routing channel of metal3 tracks lies between
+each pair of bands, and every terminal reaches its track on metal2. A net
+that two channels carry rises between them on metal4.
+
+=================  ================================================  =====================
+Band               Devices                                           Guard ring
+=================  ================================================  =====================
+Mirror array       Mn1, Mn2, Mt0 to Mt3 and 14 dummies               thick-oxide p-tap
+Cascode row        Mcn1, Mx0 to Mx3, Md, Mib                         p-tap, shared with
+                                                                     the comparator row
+Comparator row     Mh3, Mh4, Mh6, Mfl, Mi2, Mlc, Mcn2                p-tap
+Network row        Mv, Mcp, Muc, Mi1, Mia, Mh1, Mh2, Mh5, Ms         n-tap
+Photoreceptor      Mp1, Mp2, Mp3 and two dummies                     n-tap of its own
+=================  ================================================  =====================
+
+The photoreceptor fingers are 16 um long, so they are turned upright and get
+a ring of their own to stay within 15 um of an n-tap. The devices on node B
+(Mcn2, Mfl, Mi2, Mlc below and Mcp, Muc, Mi1 above) face each other across
+one channel, because B must stay small for a dim pixel to trip within a
+settle and a watch.
+
+Common-centroid patterns
+------------------------
+
+The photoreceptor is one row of 16 um fingers, each 4 um wide, with a dummy
+at each end. P is a finger of Mp1, A of Mp2 and B of Mp3.
+
+::
+
+   dummy  P  A  B  P  P  B  A  P  dummy
+
+Mp1, Mp2 and Mp3 share their centroid at the middle of the row.
+
+The mirror array holds the 35 thick-oxide units (W = 2 um, L = 8 um) of Mn1,
+Mn2 and the trim copies in seven rows of five, with a dummy at both ends of
+every row. Each device is placed point-symmetrically about the centre unit,
+which only Mt0 (a single unit) can hold, so every device has its centroid
+there. Row 1 is the bottom row:
+
+======  =====  =====  =====  =====  =====
+Row     1      2      3      4      5
+======  =====  =====  =====  =====  =====
+7       Mn1    Mn2    Mn1    Mn2    Mn1
+6       Mn2    Mt3    Mt1    Mt3    Mn2
+5       Mn1    Mt2    Mn2    Mt3    Mn1
+4       Mt3    Mt2    Mt0    Mt2    Mt3
+3       Mn1    Mt3    Mn2    Mt2    Mn1
+2       Mn2    Mt3    Mt1    Mt3    Mn2
+1       Mn1    Mn2    Mn1    Mn2    Mn1
+======  =====  =====  =====  =====  =====
+
+The Mn1 units tie their drains to their gates in metal1, and the gate line N1
+rises on metal2 through the gate bar of every row. The drains of Mn2 and the
+copies go to metal3 tracks over their row and leave on metal4 risers over
+the centre column. The dummies have drain, gate and source on VSS.
+
+Results
+-------
+
+The figures come from the extracted layout, in the run
+``signoff run signoff/slice8.toml --only drc,lvs,pex`` of 2026-12-21.
+
+=====================  ==================================================
+Check                  Result
+=====================  ==================================================
+DRC                    no violation in the kit's KLayout deck or in Magic's full rules
+LVS                    256 devices and 31 ports match
+Area                   45,841 um2 (slice8.area_um2)
+Wiring capacitance     5,659 fF in all (slice8.wiring_fF)
+=====================  ==================================================
+
+The extraction gives each pixel more wiring capacitance than the pixel
+schematic's estimated wire loads, which a drawn pixel drops. For any one
+pixel:
+
+======  ================  ==================
+Node    Extracted (fF)    Schematic estimate
+======  ================  ==================
+PD      47.8              6 (Cw1)
+H       18.5              4 (Cw2)
+B       11.7              1 (Cw3)
+N1      120.3             3 (Cw4)
+S       24.3              2 (Cw5)
+O1      16.0              1 (Cw6)
+EDGE    12.8              5 (Cw7)
+======  ================  ==================
+
+No bench has simulated the extracted slice yet. The specification's row on
+the drawn slice (slice_edge) waits for its bench, so its effect on the dim
+trip time through B is not yet measured.
+
+Redrawing the slice
+-------------------
+
+The script keeps the size of every pixel device in one table at its top, as
+W, L, nf and mult in the terms of the pixel schematic. When a device of the
+pixel changes size, edit its line there and redraw. The devices in the rows
+are placed and wired from their sizes, and their fingers share diffusion from
+L = 0.26 um up. The two arrays check that they hold every finger of their devices, and stop with an
+error otherwise.
+
+To draw the slice and derive the pixel netlist for LVS, which leaves out the
+estimated wire loads:
+
+::
+
+   make layout
+
+The script checks the spacing of its own wiring before it writes
+``build/layout/slice8.gds``, and stops if two nets come too close. To run
+DRC, LVS and the extraction on the slice:
+
+::
+
+   make layout-check
+
+To redraw the picture above from the new GDS:
+
+::
+
+   make layout-png
+
+Planted fault
+-------------
+
+The configuration of the slice plants one fault, which wires the drain of
+one Mn2 unit (row 2, first column) to the N1 side. Mn1 then has eleven units
+and Mn2 nine, the mirror loses its common centroid, and LVS must fail.
