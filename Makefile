@@ -21,24 +21,32 @@ $(BUILD)/schematic/%.spice: xschem/%.sch
 
 -include mk/*.mk
 
-# Tcl unit tests, then the whole sign-off
+# Tcl unit tests, then the whole sign-off of both configurations
 JOBS ?= $(shell nproc)
 test: all
 	tclsh tests/all.tcl
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
-	signoff run -j $(JOBS) signoff/akeril.toml
+	@status=0; \
+	  signoff run -j $(JOBS) signoff/akeril.toml || status=1; \
+	  signoff run -j $(JOBS) signoff/slice8.toml || status=1; \
+	  exit $$status
 
 # Whole IP at the typical corner, with its edge maps and pulse figures
 system: all
 	signoff sim signoff/akeril.toml system --corner tt
 
 # Design-review cases at the three corners, results in build/cases
-CASES := pixel_mirror pixel_trip pixel_leak
+CASES := pixel_mirror pixel_trip pixel_leak pixel_ratio
 cases: $(CASES)
 $(CASES): netlists
 	tclsh scripts/case.tcl $@
 .PHONY: $(CASES)
+
+# Threshold codes and lambda of the bar in both ranges at the three corners
+pixel_window: netlists
+	tclsh scripts/window.tcl
+.PHONY: pixel_window
 
 clean:
 	rm -rf $(BUILD)

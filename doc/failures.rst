@@ -124,6 +124,31 @@ a wide diode under the input nfet sets the trip from the pull-up current
 alone: 0.75 V dim and 0.81 V bright at tt, 0.88 V at ss_cold and 0.67 V at
 ff_hot (dim), all between the clamps.
 
+Smoothing reach too long in the bright range
+--------------------------------------------
+
+The bias generator set lambda from fixed replicas in both ranges (seven
+copies of Ms at 8 nA against eight copies of Mv at 4 nA, 1.5 on paper). The
+specification's bright bar at tt, code 0, with every B held at the trip
+(the deck of ``make pixel_window``, run on that bias generator) read ratios
+of 1.59, 1.29 and 1.16 on the first three lit pixels and 1.056 at the centre
+of the bar, which is an ideal chain with lambda 1.9. The dark side of the
+same bar, in deep weak inversion, decayed as lambda 1.6. The copies
+themselves were exact, because a uniformly lit row reads 1.002 at its centre
+(``make pixel_ratio``). The centre's 1.06 was the reach of the network, not
+an offset, and the third lit pixel sat above code 1 (1.1), so the bar
+flagged pixels 20-22 and 28-30 at the stored code.
+
+The reach grows in the bright range because Ms leaves weak inversion in the
+lit pixels, so one replica current cannot serve both ranges.
+
+Fix: RANGE steers the VF replica's current. Twelve copies of Ms carry
+10 nA in the dim range and 3 nA in the bright range, and the 7 nA that the
+bright range does not use flows into A instead, so A, VG and the H levels do
+not move when RANGE changes. The same bar now reads 1.36, 1.12 and 1.05 in
+the bright range and 1.43, 1.16 and 1.07 in the dim range at tt (``make
+pixel_window``), close to an ideal chain with lambda 1.
+
 Open: right boundary missed in some dim draws
 ---------------------------------------------
 

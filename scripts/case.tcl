@@ -11,58 +11,70 @@ namespace eval case {
     }
 }
 
-# Deck of one case at one corner
-proc case::deck {name corner} {
+# Header of a deck at one corner, with the pixel cells
+proc case::header {title corner} {
     variable root
     variable corners
     if {![dict exists $corners $corner]} {
         error "unknown corner $corner"
     }
     set values [dict get $corners $corner]
-    set source [file join $root benches cases $name.sp]
-    set channel [open $source r]
-    set text [read $channel]
-    close $channel
-    set lines [split $text \n]
-    set title [lindex $lines 0]
-    set body [join [lrange $lines 1 end] \n]
-    set half [expr {[dict get $values vdd] / 2.0}]
-    set body [string map [list "{vdd/2}" $half] $body]
-
     set kit [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
-    set header [list $title \
+    set lines [list $title \
         ".lib $kit [dict get $values process]" \
         ".temp [dict get $values temp]" \
         ".param vdd=[dict get $values vdd] vddh=[dict get $values vddh]" \
         ".option gmin=1e-15 abstol=1e-15 chgtol=1e-17"]
     foreach cell {pixel vfgen} {
-        lappend header ".include [file join $root build schematic $cell.spice]"
+        lappend lines ".include [file join $root build schematic $cell.spice]"
     }
-    return "[join $header \n]\n$body"
+    return [join $lines \n]
+}
+
+# Deck of one case at one corner
+proc case::deck {name corner} {
+    variable root
+    variable corners
+    set source [file join $root benches cases $name.sp]
+    set channel [open $source r]
+    set text [read $channel]
+    close $channel
+    set lines [split $text \n]
+    set body [join [lrange $lines 1 end] \n]
+    set header [header [lindex $lines 0] $corner]
+    set half [expr {[dict get $corners $corner vdd] / 2.0}]
+    set body [string map [list "{vdd/2}" $half] $body]
+    return "$header\n$body"
+}
+
+# Run a deck in its own folder and return the log
+proc case::simulate {dir name text} {
+    file mkdir $dir
+    set deck [file join $dir $name.sp]
+    set log [file join $dir $name.log]
+    set channel [open $deck w]
+    puts $channel $text
+    close $channel
+    if {[catch {exec sh -c "cd \"$dir\" && ngspice -b $name.sp" > $log 2>@1} message]} {
+        error "ngspice failed on $name: $message (see $log)"
+    }
+    set channel [open $log r]
+    set output [read $channel]
+    close $channel
+    if {[regexp -line {^.*(Error|error:|failed!).*$} $output line]} {
+        error "$name: $line (see $log)"
+    }
+    return $output
 }
 
 # Run one case and return its figures
 proc case::run {name corner} {
     variable root
     set dir [file join $root build cases $name $corner]
-    file mkdir $dir
-    set deck [file join $dir run.sp]
-    set log [file join $dir run.log]
-    set channel [open $deck w]
-    puts $channel [deck $name $corner]
-    close $channel
-    if {[catch {exec sh -c "cd \"$dir\" && ngspice -b run.sp" > $log 2>@1} message]} {
-        error "ngspice failed on $name at $corner: $message (see $log)"
-    }
-    set channel [open $log r]
-    set output [read $channel]
-    close $channel
-    if {[regexp -line {^.*(Error|error:|failed!).*$} $output line]} {
-        error "$name at $corner: $line (see $log)"
-    }
+    set output [simulate $dir run [deck $name $corner]]
     set figures [regexp -all -inline -line {^(\w+) = (\S+)$} $output]
     if {![llength $figures]} {
-        error "$name at $corner printed no figure (see $log)"
+        error "$name at $corner printed no figure (see [file join $dir run.log])"
     }
     set result {}
     foreach {- figure value} $figures {

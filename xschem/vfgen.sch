@@ -49,22 +49,40 @@ C {lab_pin.sym} 720 -650 0 0 {name=l18 lab=VDD}
 C {lab_pin.sym} 680 -650 0 0 {name=l19 lab=VG}
 C {lab_pin.sym} 720 -620 0 0 {name=l20 lab=VG}
 T {eight copies of Mv} 760 -680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 -650 0 0 {name=MrS W=4 L=4 nf=1 mult=7 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -650 0 0 {name=MrS W=4 L=4 nf=1 mult=12 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 -680 0 0 {name=l21 lab=A}
 C {lab_pin.sym} 1020 -650 0 0 {name=l22 lab=VDD}
 C {lab_pin.sym} 980 -650 0 0 {name=l23 lab=VF}
 C {lab_pin.sym} 1020 -620 0 0 {name=l24 lab=VF}
-T {seven copies of Ms at twice the current of MrV give lambda^2 = 16/7} 1060 -680 0 0 0.2 0.2 {}
+T {twelve copies of Ms; 10 nA dim and 3 nA bright give lambda near 1 in each range, because Ms leaves weak inversion in the bright lit pixels} 1060 -680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 -500 0 0 {name=Mkg W=1 L=4 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 -530 0 0 {name=l25 lab=VG}
 C {lab_pin.sym} 720 -500 0 0 {name=l26 lab=VSS}
 C {lab_pin.sym} 680 -500 0 0 {name=l27 lab=IREF}
 C {lab_pin.sym} 720 -470 0 0 {name=l28 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 -500 0 0 {name=Mkf W=1 L=4 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -500 0 0 {name=Mkf W=1 L=4 nf=1 mult=3 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 -530 0 0 {name=l29 lab=VF}
 C {lab_pin.sym} 1020 -500 0 0 {name=l30 lab=VSS}
 C {lab_pin.sym} 980 -500 0 0 {name=l31 lab=IREF}
 C {lab_pin.sym} 1020 -470 0 0 {name=l32 lab=VSS}
+T {3 nA in both ranges} 1060 -470 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 -400 0 0 {name=Mkfd W=1 L=4 nf=1 mult=7 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1320 -430 0 0 {name=l333 lab=XF}
+C {lab_pin.sym} 1320 -400 0 0 {name=l334 lab=VSS}
+C {lab_pin.sym} 1280 -400 0 0 {name=l335 lab=IREF}
+C {lab_pin.sym} 1320 -370 0 0 {name=l336 lab=VSS}
+T {7 nA more for the dim range} 1360 -370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 -550 0 0 {name=Mxf W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1320 -580 0 0 {name=l337 lab=VF}
+C {lab_pin.sym} 1320 -550 0 0 {name=l338 lab=VSS}
+C {lab_pin.sym} 1280 -550 0 0 {name=l339 lab=RANGE_N}
+C {lab_pin.sym} 1320 -520 0 0 {name=l340 lab=XF}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 -550 0 0 {name=Mxg W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 -580 0 0 {name=l341 lab=A}
+C {lab_pin.sym} 1520 -550 0 0 {name=l342 lab=VSS}
+C {lab_pin.sym} 1480 -550 0 0 {name=l343 lab=RANGE}
+C {lab_pin.sym} 1520 -520 0 0 {name=l344 lab=XF}
+T {steered into A in the bright range, so A, VG and the H levels stay put when RANGE changes} 1540 -580 0 0 0.2 0.2 {}
 
 T {inverter biases, doubled in the bright range} 400 -350 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 -250 0 0 {name=Mad W=0.42 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
