@@ -223,17 +223,18 @@ C {lab_pin.sym} 580 300 0 0 {name=l131 lab=EDGE}
 C {lab_pin.sym} 620 330 0 0 {name=l132 lab=HN}
 
 T {estimated wire loads} 900 -100 0 0 0.4 0.4 {}
-C {parax_cap.sym} 900 0 0 0 {name=Cw1 gnd=VSS value=6f m=1}
+T {taken from the drawn slice, extracted with capacitance only} 900 -60 0 0 0.2 0.2 {}
+C {parax_cap.sym} 900 0 0 0 {name=Cw1 gnd=VSS value=48f m=1}
 C {lab_pin.sym} 900 -10 0 0 {name=l133 lab=PD}
-C {parax_cap.sym} 1000 0 0 0 {name=Cw2 gnd=VSS value=4f m=1}
+C {parax_cap.sym} 1000 0 0 0 {name=Cw2 gnd=VSS value=19f m=1}
 C {lab_pin.sym} 1000 -10 0 0 {name=l134 lab=H}
-C {parax_cap.sym} 1100 0 0 0 {name=Cw3 gnd=VSS value=1f m=1}
+C {parax_cap.sym} 1100 0 0 0 {name=Cw3 gnd=VSS value=12f m=1}
 C {lab_pin.sym} 1100 -10 0 0 {name=l135 lab=B}
-C {parax_cap.sym} 1200 0 0 0 {name=Cw4 gnd=VSS value=3f m=1}
+C {parax_cap.sym} 1200 0 0 0 {name=Cw4 gnd=VSS value=120f m=1}
 C {lab_pin.sym} 1200 -10 0 0 {name=l136 lab=N1}
-C {parax_cap.sym} 1300 0 0 0 {name=Cw5 gnd=VSS value=2f m=1}
+C {parax_cap.sym} 1300 0 0 0 {name=Cw5 gnd=VSS value=24f m=1}
 C {lab_pin.sym} 1300 -10 0 0 {name=l137 lab=S}
-C {parax_cap.sym} 1400 0 0 0 {name=Cw6 gnd=VSS value=1f m=1}
+C {parax_cap.sym} 1400 0 0 0 {name=Cw6 gnd=VSS value=16f m=1}
 C {lab_pin.sym} 1400 -10 0 0 {name=l138 lab=O1}
-C {parax_cap.sym} 1500 0 0 0 {name=Cw7 gnd=VSS value=5f m=1}
+C {parax_cap.sym} 1500 0 0 0 {name=Cw7 gnd=VSS value=13f m=1}
 C {lab_pin.sym} 1500 -10 0 0 {name=l139 lab=EDGE}
