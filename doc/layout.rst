@@ -119,9 +119,17 @@ O1      16.0              1 (Cw6)
 EDGE    12.8              5 (Cw7)
 ======  ================  ==================
 
-No bench has simulated the extracted slice yet. The specification's row on
-the drawn slice (slice_edge) waits for its bench, so its effect on the dim
-trip time through B is not yet measured.
+The pixel schematic now carries these extracted values as its estimated
+wire loads, so the schematic runs see the drawn B. With 12 fF on B the second
+lit pixel of a dim bar, one code from its threshold, trips in 9.4 ms at tt
+and 10.5 ms at ss_cold (``make pixel_trip``), within a settle and a watch of
+11 ms.
+
+The bench slice_step trims each range by operating points and runs a 2 ms
+step (pixels 1-4 lit) on the extracted slice with the vfgen schematic. It
+gives wrong_px = 0 at tt, ss_cold and ff_hot on three draws each, with
+stored codes of 2 (bright) and 1 or 2 (dim). signoff still counts the row
+slice_edge as met on the schematic only, because vfgen is not drawn.
 
 Redrawing the slice
 -------------------

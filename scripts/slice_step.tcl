@@ -1,0 +1,479 @@
+# Step bench of the drawn slice
+
+source [file join [file dirname [file normalize [info script]]] rowbench.tcl]
+source [file join [file dirname [file normalize [info script]]] edges.tcl]
+
+namespace eval slice_step {
+    # Light of each range in A, lit on pixels 1-4 and unlit on 5-8
+    variable ranges {
+        bright {range 1 lit 25e-9 unlit 10e-12}
+        dim    {range 0 lit 10e-12 unlit 0}
+    }
+    variable dark_current 0.5e-12
+    variable pixels 8
+    variable lit_pixels 4
+    variable boundary 4.5
+
+    # Search conditions and the last code of the trim
+    variable search_temp 37
+    variable search_vdd 1.8
+    variable last_code 15
+
+    # Step run and its samples, in s
+    variable stop 2e-3
+    variable first_sample 100e-6
+    variable sample_step 100e-6
+    variable max_step 10e-6
+
+    # CPU seconds of each ngspice run, by name
+    variable cpu {}
+}
+
+# Stored code from the fire counts of codes 0, 1, 2 and on
+#
+# The first quiet code plus one is stored. A search that reaches the last
+# code, quiet there or not, stores it and has failed, as in the logic.
+proc slice_step::trim_rule {counts} {
+    variable last_code
+    if {![llength $counts]} {
+        error "no fire counts"
+    }
+    if {[llength $counts] > $last_code + 1} {
+        error "[llength $counts] fire counts for codes 0 to $last_code"
+    }
+    set code 0
+    foreach count $counts {
+        if {![string is integer -strict $count] || $count < 0} {
+            error "fire count $count at code $code is not a count"
+        }
+        if {$count == 0 && $code != [llength $counts] - 1} {
+            error "the search went on after quiet code $code"
+        }
+        incr code
+    }
+    set reached [expr {[llength $counts] - 1}]
+    if {[lindex $counts end] != 0 && $reached != $last_code} {
+        error "the search stopped at code $reached with pixels firing"
+    }
+    if {$reached == $last_code} {
+        return [dict create code $last_code failed 1]
+    }
+    return [dict create code [expr {$reached + 1}] failed 0]
+}
+
+# Wrong pixels of one range from its firing sets
+#
+# Pixels that fire in any sample more than one pixel from the boundary,
+# plus one if some sample has no firing pixel within one pixel of it.
+proc slice_step::wrong {samples} {
+    variable boundary
+    variable pixels
+    set figures [edges::figures $samples [list $boundary] $pixels]
+    dict set figures wrong_px \
+        [expr {[dict get $figures false_px] + [dict get $figures missed_boundaries]}]
+    return $figures
+}
+
+# Part of one range: its wrong pixels, plus one for a failed trim
+proc slice_step::part {figures failed} {
+    if {$failed ni {0 1}} {
+        error "trim failure flag $failed is neither 0 nor 1"
+    }
+    return [expr {[dict get $figures wrong_px] + $failed}]
+}
+
+# Firing sets of a wrdata table of EDGE1-8
+proc slice_step::samples {path supply} {
+    variable pixels
+    variable stop
+    variable first_sample
+    variable sample_step
+    # List the sample times, the operating point itself left out
+    set count [expr {int(round(($stop - $first_sample) / $sample_step)) + 1}]
+    set times {}
+    for {set k 0} {$k < $count} {incr k} {
+        lappend times [expr {$first_sample + $k * $sample_step}]
+    }
+
+    # Read each EDGE against half the supply
+    set table [table::load $path]
+    set samples [lrepeat $count {}]
+    set pixel 0
+    foreach name [table::pixels $table $pixels] {
+        incr pixel
+        set k 0
+        foreach value [table::sample $table $name $times] {
+            if {$value > 0.5 * $supply} {
+                lset samples $k end+1 $pixel
+            }
+            incr k
+        }
+    }
+    return $samples
+}
+
+# Header with the temperature and supply replaced
+proc slice_step::retarget {header temp vdd} {
+    if {[regsub -all -line {^\.temp .*$} $header ".temp $temp" header] != 1} {
+        error "header has no single .temp line"
+    }
+    if {[regsub -all -line {^\.param vdd=.*$} $header ".param vdd=$vdd" header] < 1} {
+        error "header sets no vdd"
+    }
+    return $header
+}
+
+# Photoreceptor transistor of each pixel in the extracted slice
+#
+# The first kit pfet whose gate is PD<k> stands for pixel k in the check
+# that every run of the bench holds one mismatch draw.
+proc slice_step::draw_devices {netlist} {
+    variable pixels
+    if {![regexp -nocase {\n\.subckt slice8 .*?\n\.ends} "\n$netlist" body]} {
+        error "the netlist holds no slice8"
+    }
+    set found [dict create]
+    foreach line [split $body \n] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] < 6 || ![string match -nocase x* [lindex $fields 0]]} {
+            continue
+        }
+        if {![string equal -nocase [lindex $fields 5] sky130_fd_pr__pfet_01v8]} {
+            continue
+        }
+        if {[regexp -nocase {^pd([0-9]+)$} [lindex $fields 2] -> pixel] && ![dict exists $found $pixel]} {
+            dict set found $pixel [string tolower [lindex $fields 0]]
+        }
+    }
+    set devices {}
+    for {set pixel 1} {$pixel <= $pixels} {incr pixel} {
+        if {![dict exists $found $pixel]} {
+            error "no photoreceptor transistor of pixel $pixel in the netlist"
+        }
+        lappend devices "@m.xslice.[dict get $found $pixel].msky130_fd_pr__pfet_01v8\[delvto\]"
+    }
+    return $devices
+}
+
+# Control lines that print the threshold shifts of those transistors
+proc slice_step::draw_lines {devices} {
+    set lines {}
+    set index 1
+    foreach device $devices {
+        lappend lines "let draw$index = $device" "echo \"draw_$index = \$&draw$index\""
+        incr index
+    }
+    return $lines
+}
+
+# Threshold shifts of every run, checked to be one draw with mismatch
+#
+# The transistors are equal in size, and a corner moves them all alike.
+proc slice_step::same_draw {logs} {
+    variable pixels
+    set reference {}
+    foreach {name log} $logs {
+        set values {}
+        for {set index 1} {$index <= $pixels} {incr index} {
+            lappend values [rowbench::printed $log draw_$index]
+        }
+        if {![llength $reference]} {
+            set reference $values
+            set first $name
+        } elseif {$values ne $reference} {
+            error "runs $first and $name drew different samples ($reference against $values)"
+        }
+    }
+    if {![llength $reference]} {
+        error "no run to compare"
+    }
+    foreach value $reference {
+        if {$value != [lindex $reference 0]} {
+            return $reference
+        }
+    }
+    error "every photoreceptor transistor has the same shift: mismatch is off"
+}
+
+# Control lines of the operating-point search
+#
+# The hysteresis stage is a latch that an operating point can leave
+# metastable, so each pixel is judged by O1, a plain function of B, against
+# half the supply. The loop stops at the first quiet code.
+proc slice_step::search_lines {supply} {
+    variable pixels
+    variable last_code
+    set half [expr {0.5 * $supply}]
+    set fired {}
+    for {set pixel 1} {$pixel <= $pixels} {incr pixel} {
+        lappend fired "(o1_$pixel lt $half)"
+    }
+    set lines [list "let quiet = 0"]
+    for {set code 0} {$code <= $last_code} {incr code} {
+        lappend lines "if quiet = 0"
+        for {set bit 0} {$bit < 4} {incr bit} {
+            set level [expr {($code >> $bit) & 1 ? $supply : 0}]
+            lappend lines "alter vtrim$bit dc = $level"
+        }
+        lappend lines "op"
+        for {set bit 0} {$bit < 4} {incr bit} {
+            lappend lines "let trim_$bit = v(trim$bit)" \
+                "echo \"trim_${code}_$bit = \$&trim_$bit\""
+        }
+        for {set pixel 1} {$pixel <= $pixels} {incr pixel} {
+            lappend lines "let o1_$pixel = v(xslice.xp${pixel}_o1)" \
+                "echo \"o1_${code}_$pixel = \$&o1_$pixel\""
+        }
+        lappend lines "let fired = [join $fired +]" "if fired = 0" "let quiet = 1" "end" "end"
+    }
+    return $lines
+}
+
+# Fire counts of a search log, each code checked on the TRIM lines
+proc slice_step::search_counts {log supply} {
+    variable pixels
+    variable last_code
+    set counts {}
+    for {set code 0} {$code <= $last_code && [regexp "(?n)^o1_${code}_1 = " $log]} {incr code} {
+        set levels {}
+        for {set bit 0} {$bit < 4} {incr bit} {
+            lappend levels [rowbench::printed $log trim_${code}_$bit]
+        }
+        set shown [rowbench::code $levels $supply]
+        if {$shown != $code} {
+            error "TRIM lines show code $shown during the search at code $code"
+        }
+        set count 0
+        for {set pixel 1} {$pixel <= $pixels} {incr pixel} {
+            if {[rowbench::printed $log o1_${code}_$pixel] < 0.5 * $supply} {
+                incr count
+            }
+        }
+        lappend counts $count
+    }
+    if {![llength $counts]} {
+        error "the search printed no operating point"
+    }
+    return $counts
+}
+
+# CPU seconds of the children from the output of the shell's times
+proc slice_step::cpu_seconds {text} {
+    set lines [split [string trim $text] \n]
+    if {[llength $lines] != 2} {
+        error "times printed [llength $lines] lines, expected 2"
+    }
+    set total 0.0
+    set fields [regexp -all -inline {\S+} [lindex $lines 1]]
+    if {[llength $fields] != 2} {
+        error "times printed no user and system time: [lindex $lines 1]"
+    }
+    foreach field $fields {
+        if {![regexp {^([0-9]+)m([0-9]+(\.[0-9]*)?)s$} $field -> minutes seconds]} {
+            error "times printed a garbled time: $field"
+        }
+        set total [expr {$total + 60 * $minutes + $seconds}]
+    }
+    return $total
+}
+
+# Run one deck and return its log
+proc slice_step::simulate {name text} {
+    variable cpu
+    set dir [rowbench::env SIGNOFF_DIR]
+    rowbench::spit [file join $dir $name.sp] $text
+    puts "running $name"
+    flush stdout
+    set script "cd \"$dir\" && { ngspice -b $name.sp > $name.log 2>&1; status=\$?;\
+        times > $name.times; exit \$status; }"
+    if {[catch {exec sh -c $script} message]} {
+        error "ngspice failed on $name: $message (see [file join $dir $name.log])"
+    }
+    set log [rowbench::slurp [file join $dir $name.log]]
+    if {[regexp -line {^.*(Error|error:|failed!|Timestep too small|singular).*$} $log line]} {
+        error "ngspice reported a problem in $name: $line"
+    }
+    dict set cpu $name [cpu_seconds [rowbench::slurp [file join $dir $name.times]]]
+    return $log
+}
+
+# Bench around the slice and vfgen, TRIM driven through kit buffers
+#
+# Every run holds the same transistors in the same order, so the header's
+# seed draws the same sample in each. Sources draw nothing.
+proc slice_step::deck {title header currents setting code control} {
+    variable pixels
+    set lines [list "* $title" $header [rowbench::slurp [rowbench::env SIGNOFF_NETLIST]]]
+
+    # Feed the supply, the reference and RANGE
+    lappend lines "vsupply vpwr 0 {vdd}" \
+        "iref vpwr iref_pix 10n" \
+        "vrange range_src 0 [expr {[dict get $setting range] ? "{vdd}" : 0}]" \
+        "rrange range_src range 1k"
+
+    # Light each photodiode beside its junction capacitance
+    if {[llength $currents] != $pixels} {
+        error "[llength $currents] photocurrents for $pixels pixels"
+    }
+    set pixel 0
+    foreach current $currents {
+        incr pixel
+        lappend lines "ipd$pixel pd$pixel 0 dc $current" "cpd$pixel pd$pixel 0 0.1p"
+    }
+
+    # Drive TRIM through 1 kOhm and a kit buffer each
+    for {set bit 0} {$bit < 4} {incr bit} {
+        set level [expr {($code >> $bit) & 1 ? "{vdd}" : 0}]
+        lappend lines "vtrim$bit trim${bit}_src 0 dc $level" \
+            "rtrim$bit trim${bit}_src trim${bit}_in 1k" \
+            "xtrim$bit trim${bit}_in 0 0 vpwr vpwr trim$bit sky130_fd_sc_hd__buf_2"
+    }
+
+    # Place the bias and the slice, the far end of the lateral chain open
+    set pds {}
+    set edges {}
+    for {set pixel 1} {$pixel <= $pixels} {incr pixel} {
+        lappend pds pd$pixel
+        lappend edges edge$pixel
+    }
+    lappend lines "xbias iref_pix range vf vg va vb vfl vbl vbh vpwr 0 vfgen" \
+        "xslice $pds hl hr $edges trim0 trim1 trim2 trim3 vf vg va vb vfl vbl vbh vpwr 0 slice8"
+
+    # Load each EDGE with the logic's input inverter
+    foreach edge $edges {
+        lappend lines "xload_$edge $edge 0 0 vpwr vpwr ${edge}_n sky130_fd_sc_hd__inv_1"
+    }
+
+    lappend lines ".control" "set num_threads=1" {*}$control ".endc" ".end"
+    return [join $lines \n]
+}
+
+# Photocurrent of each pixel, uniform or the step
+proc slice_step::currents {scene lit unlit} {
+    variable pixels
+    variable lit_pixels
+    variable dark_current
+    set result {}
+    for {set pixel 1} {$pixel <= $pixels} {incr pixel} {
+        switch -- $scene {
+            uniform {set light $lit}
+            step {set light [expr {$pixel <= $lit_pixels ? $lit : $unlit}]}
+            default {error "unknown scene $scene"}
+        }
+        lappend result [expr {$dark_current + $light}]
+    }
+    return $result
+}
+
+# Operating-point search under uniform light at 37 C and 1.8 V
+proc slice_step::search {range devices} {
+    variable ranges
+    variable search_temp
+    variable search_vdd
+    set setting [dict get $ranges $range]
+    set header [retarget [rowbench::slurp [rowbench::env SIGNOFF_HEADER]] $search_temp $search_vdd]
+    set lit [dict get $setting lit]
+    set control [list {*}[search_lines $search_vdd] {*}[draw_lines $devices]]
+    set text [deck "slice8 trim search, $range range" $header \
+        [currents uniform $lit $lit] $setting 0 $control]
+    set log [simulate search_$range $text]
+    set counts [search_counts $log $search_vdd]
+    set result [trim_rule $counts]
+    dict set result counts $counts
+    dict set result log $log
+    return $result
+}
+
+# Step from its operating point at the stored code, corner conditions
+proc slice_step::step {range code devices} {
+    variable ranges
+    variable pixels
+    variable stop
+    variable max_step
+    set setting [dict get $ranges $range]
+    set supply [rowbench::env SIGNOFF_VDD]
+    set vectors {}
+    for {set pixel 1} {$pixel <= $pixels} {incr pixel} {
+        lappend vectors v(edge$pixel)
+    }
+    set table step_$range.edges.txt
+    set control [list "save [join $vectors] v(trim0) v(trim1) v(trim2) v(trim3)" \
+        "tran $max_step $stop 0 $max_step"]
+    for {set bit 0} {$bit < 4} {incr bit} {
+        lappend control "let trim_$bit = v(trim$bit)\[0\]" "echo \"trim_$bit = \$&trim_$bit\""
+    }
+    lappend control {*}[draw_lines $devices] \
+        "set wr_singlescale" "set wr_vecnames" "wrdata $table [join $vectors]"
+    set currents [currents step [dict get $setting lit] [dict get $setting unlit]]
+    set log [simulate step_$range \
+        [deck "slice8 step, $range range" [rowbench::slurp [rowbench::env SIGNOFF_HEADER]] \
+            $currents $setting $code $control]]
+
+    # Check the code on the TRIM lines, then score the samples
+    set levels {}
+    for {set bit 0} {$bit < 4} {incr bit} {
+        lappend levels [rowbench::printed $log trim_$bit]
+    }
+    if {[rowbench::code $levels $supply] != $code} {
+        error "TRIM lines show code [rowbench::code $levels $supply] in the step at code $code"
+    }
+    set samples [samples [file join [rowbench::env SIGNOFF_DIR] $table] $supply]
+    set figures [wrong $samples]
+    dict set figures firing [lsort -unique -integer [concat {*}$samples]]
+    dict set figures log $log
+    return $figures
+}
+
+proc slice_step::main {} {
+    variable ranges
+    variable cpu
+    set devices [draw_devices [rowbench::slurp [rowbench::env SIGNOFF_NETLIST]]]
+    set logs {}
+    set total 0
+
+    foreach range [dict keys $ranges] {
+        # Search at 37 C and 1.8 V
+        set trim [search $range $devices]
+        lappend logs search_$range [dict get $trim log]
+        set code [dict get $trim code]
+        set index 0
+        foreach count [dict get $trim counts] {
+            puts "fired_${range}_code_$index = $count"
+            incr index
+        }
+        puts "trim_code_$range = $code"
+        puts "trim_failed_$range = [dict get $trim failed]"
+
+        # Run the step at the stored code
+        set figures [step $range $code $devices]
+        lappend logs step_$range [dict get $figures log]
+        set part [part $figures [dict get $trim failed]]
+        puts "false_px_$range = [dict get $figures false_px]"
+        puts "missed_$range = [dict get $figures missed_boundaries]"
+        puts "boundary_error_px_$range = [format %g [dict get $figures boundary_error_px]]"
+        puts "step $range: pixels that fire in some sample: [join [dict get $figures firing] {, }]"
+        puts "wrong_px_$range = $part"
+        incr total $part
+    }
+
+    # Show that every run drew the same sample
+    set draw [same_draw $logs]
+    puts "draw_photoreceptor_1_mv = [format %.3f [expr {1000.0 * [lindex $draw 0]}]]"
+
+    puts "wrong_px = $total"
+
+    # Report the CPU time of every run
+    set sum 0.0
+    dict for {name seconds} $cpu {
+        puts "cpu_${name}_s = [format %.1f $seconds]"
+        set sum [expr {$sum + $seconds}]
+    }
+    puts "cpu_s = [format %.1f $sum]"
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[catch {slice_step::main} message]} {
+        puts stderr "slice_step: $message"
+        exit 1
+    }
+}
