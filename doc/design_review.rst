@@ -13,10 +13,11 @@ First review of the plan
 ======  ==========================================================  ========  =================================================  ==========================================
 Case    Failing case                                                Severity  Fix                                                Test or run that covers it
 ======  ==========================================================  ========  =================================================  ==========================================
-R1      Dim trim: B at 20 fF needs 8-60 ms to show one 0.5 pA        high      Cascodes hide the large drains, clamps hold B      ``make pixel_trip``: a one-step change on
-        step, so a 1 ms search stores code 1 whatever the offsets.             within about 0.25 V of the trip, dim settle of     the third pixel of a dim bar trips in
-                                                                               200 cycles a code.                                 5.7 ms and releases in 7.0 ms (tt), within
-                                                                                                                                  a settle and a watch; row_dim rows.
+R1      Dim trim: B at 20 fF needs 8-60 ms to show one 0.5 pA        high      Cascodes hide the large drains, clamps hold B      ``make pixel_trip``: the second lit pixel
+        step, so a 1 ms search stores code 1 whatever the offsets.             within about 0.25 V of the trip, dim settle of     of a dim bar, one code from its threshold,
+                                                                               200 cycles a code.                                 trips in 9.4 ms and releases in 3.1 ms at
+                                                                                                                                  tt (10.5 and 2.1 ms at ss_cold), within a
+                                                                                                                                  settle and a watch; row_dim rows.
 R2      Bright trim: a released B needs 4-9 cycles to fall, the      high      Every raise starts a new settle with EDGE          logic_bench case with a model pixel that
         watch counts the stale fire and raises again.                          ignored and the synchronisers flushed.             releases 5 cycles after a raise (the
                                                                                                                                   bench fails 33 checks without the

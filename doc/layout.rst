@@ -103,13 +103,13 @@ Area                   45,841 um2 (slice8.area_um2)
 Wiring capacitance     5,659 fF in all (slice8.wiring_fF)
 =====================  ==================================================
 
-The extraction gives each pixel more wiring capacitance than the pixel
-schematic's estimated wire loads, which a drawn pixel drops. For any one
-pixel:
+The extraction gave each pixel more wiring capacitance than the pixel
+schematic's first estimates of its wire loads, which a drawn pixel drops. For
+any one pixel:
 
-======  ================  ==================
-Node    Extracted (fF)    Schematic estimate
-======  ================  ==================
+======  ================  ===================
+Node    Extracted (fF)    First estimate (fF)
+======  ================  ===================
 PD      47.8              6 (Cw1)
 H       18.5              4 (Cw2)
 B       11.7              1 (Cw3)
@@ -117,7 +117,7 @@ N1      120.3             3 (Cw4)
 S       24.3              2 (Cw5)
 O1      16.0              1 (Cw6)
 EDGE    12.8              5 (Cw7)
-======  ================  ==================
+======  ================  ===================
 
 The pixel schematic now carries these extracted values as its estimated
 wire loads, so the schematic runs see the drawn B. With 12 fF on B the second
