@@ -126,10 +126,10 @@ and 10.5 ms at ss_cold (``make pixel_trip``), within a settle and a watch of
 11 ms.
 
 The bench slice_step trims each range by operating points and runs a 2 ms
-step (pixels 1-4 lit) on the extracted slice with the vfgen schematic. It
-gives wrong_px = 0 at tt, ss_cold and ff_hot on three draws each, with
-stored codes of 2 (bright) and 1 or 2 (dim). signoff still counts the row
-slice_edge as met on the schematic only, because vfgen is not drawn.
+step (pixels 1-4 lit) on the extracted slice. With the vfgen schematic it
+gave wrong_px = 0 at tt, ss_cold and ff_hot on three draws each, with
+stored codes of 2 (bright) and 1 or 2 (dim). Its runs on the extracted bias
+generator as well are listed under Bias generator layout.
 
 Redrawing the slice
 -------------------
@@ -168,3 +168,83 @@ Planted fault
 The configuration of the slice plants one fault, which wires the drain of
 one Mn2 unit (row 2, first column) to the N1 side. Mn1 then has eleven units
 and Mn2 nine, the mirror loses its common centroid, and LVS must fail.
+
+Bias generator layout
+---------------------
+
+The bias generator (cell ``vfgen``) is drawn by its own script in
+``layout/`` with the procedures of the slice: the kit's device generators,
+rows whose terminals leave on metal2 for a channel of metal3 tracks, and
+guard rings. It holds the 34 devices of the vfgen schematic in 423 fingers,
+and is 197.6 um wide and 59.7 um tall. Its five bands are listed here from
+the bottom. Every band is a ring with one channel inside, and the rows on
+either side of the channel send all their terminals into it. A net that
+several channels carry rises between them on metal4.
+
+====  =====================================================  ======================  ======
+Band  Row under the channel                                  Row over the channel    Ring
+====  =====================================================  ======================  ======
+1     Mfr (10 fingers)                                       Mfr (10 fingers)        p-tap
+2     Mkp, Mkd, Mkg, Mr0, Mkf, Mkfd, Mka, Mkab, Mxf, Mxg,    none                    p-tap
+      Mxa, Mi2, Mbd, Mbl0, Mbl1, Mbh0
+3     Mpr, Mqb, Mqbb, Mql2, Mqh, Mql, Mgl, Mgh, Mi1, Mxb,    MrS, MrV, MrA           n-tap
+      Mad, Mbh1, Mqd (45 fingers)
+4     Mqd (72 fingers)                                       Mqd (72 fingers)        n-tap
+5     Mqd (72 fingers)                                       Mqd (72 fingers), Mqdo  n-tap
+====  =====================================================  ======================  ======
+
+The three n-tap bands share one n-well. The fingers of a device share their
+diffusion, and the devices of a matched group sit next to each other in one
+row: the copies of the IREF mirror, the copies of the PR mirror, Mqdo
+beside the divider, and the replicas. MrV has the finger of the pixel's Mv
+(W = 8 um, L = 16 um) and MrS that of its Ms (W = 4 um, L = 4 um), drawn
+by the same generator in the same orientation.
+
+Every port is labelled on its metal3 track in the lowest channel that
+carries it.
+
+======================================  =========
+Ports                                   Channel
+======================================  =========
+VSS, VFL                                band 1
+IREF, RANGE, VF, VG, VA, VB, VBL, VBH   band 2
+VDD                                     band 3
+======================================  =========
+
+The figures below come from the extracted layout, in the run
+``signoff run signoff/slice8.toml --only drc,lvs,pex -j 2`` of 2026-12-21.
+
+=====================  ==================================================
+Check                  Result
+=====================  ==================================================
+DRC                    no violation in the kit's KLayout deck or in Magic's full rules
+LVS                    34 devices and 11 ports match
+Area                   11,632 um2 (vfgen.area_um2)
+Wiring capacitance     1,838 fF in all (vfgen.wiring_fF)
+=====================  ==================================================
+
+The drawn block drops the schematic's estimated wire loads. The extraction
+gives the nodes that carry them the following capacitance to all other nets:
+
+======  ================  ===================
+Node    Extracted (fF)    Schematic estimate
+======  ================  ===================
+IREF    79.6              5 (Cw1)
+A       65.3              5 (Cw2)
+PR      24.6              3 (Cw3)
+QD      410.0             3 (Cw4)
+======  ================  ===================
+
+With both cells extracted, ``signoff sim signoff/slice8.toml slice_step``
+gave wrong_px = 0 on all three draws at each of tt, ss_cold and ff_hot,
+one corner a run, with stored codes of 2 (bright) and 1 or 2 (dim).
+
+To change a device, edit its line in the table at the top of the script,
+which gives W, L, nf and mult as in the schematic and the drain, gate and
+source nets of each copy. The band table below it places the devices, and a
+device split over several rows is written with its finger count there
+(``Mqd/72``). The script stops with an error unless the bands hold every
+finger of every device, and checks the spacing of its wiring before it
+writes ``build/layout/vfgen.gds``. ``make layout`` draws it together with
+the slice and writes its LVS netlist without the estimated wire loads, and
+``make layout-check`` checks both cells.

@@ -9,7 +9,7 @@ namespace eval lay {
     variable pitch 0.7
 
     # Gate edge to poly contact centre, as the kit's generators draw it
-    variable gate_contact [dict create pfet_01v8 0.32 nfet_01v8 0.275 nfet_g5v0d10v5 0.275]
+    variable gate_contact [dict create pfet_01v8 0.32 pfet_01v8_lvt 0.32 nfet_01v8 0.275 nfet_g5v0d10v5 0.275]
 
     variable shapes {}
     variable units [dict create]
@@ -390,4 +390,76 @@ proc lay::channel {plan pins spans y} {
         via2 $net $x $yt
     }
     return $where
+}
+
+# Draw a guard ring on the centre lines given
+proc lay::ring {kind net x0 y0 x1 y1} {
+    variable live
+    switch -- $kind {
+        ntap {set types {plus_diff_type nsd plus_contact_type nsc sub_type nwell}}
+        ptap {set types {plus_diff_type psd plus_contact_type psc sub_type psub}}
+        mvptap {set types {plus_diff_type mvpsd plus_contact_type mvpsc sub_type psub}}
+        default {error "unknown ring $kind"}
+    }
+
+    # The top and bottom contact rows stop short of the corners, where
+    # they would crowd the side rows
+    set across [expr {100.0 * ($x1 - $x0 - 1.37) / ($x1 - $x0 - 0.17)}]
+    if {$live} {
+        set parameters [dict merge $sky130::ruleset $types [list \
+            guard_sub_surround 0 full_metal 1 rlcov 100 tbcov 100 \
+            glc 1 grc 1 gtc 1 gbc 1 viagl 100 viagr 100 viagt $across viagb $across]]
+        set xc [expr {($x0 + $x1) / 2.0}]
+        set yc [expr {($y0 + $y1) / 2.0}]
+        box $xc $yc $xc $yc
+        tech unlock *
+        sky130::guard_ring [- $x1 $x0] [- $y1 $y0] $parameters
+        tech revert
+    }
+    note m1 $net [- $x0 0.115] $y0 [+ $x0 0.115] $y1
+    note m1 $net [- $x1 0.115] $y0 [+ $x1 0.115] $y1
+    note m1 $net [+ $x0 0.6] [- $y0 0.115] [- $x1 0.6] [+ $y0 0.115]
+    note m1 $net [+ $x0 0.6] [- $y1 0.115] [- $x1 0.6] [+ $y1 0.115]
+}
+
+# Give a metal4 riser to each net that several channels carry. channels
+# holds the pins of each channel, bottom up. A riser stands at the median
+# of its net's pins, or the nearest free place 1 um apart from there, and
+# stays between xmin and xmax.
+proc lay::risers {channels {xmin -1e9} {xmax 1e9}} {
+    set found [dict create]
+    set index 0
+    foreach pins $channels {
+        foreach pin $pins {
+            lassign $pin net x
+            dict lappend found $net [list $index $x]
+        }
+        incr index
+    }
+
+    set placed {}
+    set result [dict create]
+    dict for {net list} $found {
+        set joined [lsort -integer -unique [lmap item $list {lindex $item 0}]]
+        if {[llength $joined] < 2} continue
+        set low [lindex $joined 0]
+        set high [lindex $joined end]
+        set xs [lsort -real [lmap item $list {lindex $item 1}]]
+        set median [min $xmax [max $xmin [lindex $xs [expr {[llength $xs] / 2}]]]]
+        set found_x ""
+        for {set step 0} {$step < 1000 && $found_x eq ""} {incr step} {
+            set x [expr {$median + ($step % 2 ? 1 : -1) * (($step + 1) / 2)}]
+            if {$x < $xmin || $x > $xmax} continue
+            set free 1
+            foreach riser $placed {
+                lassign $riser u a b
+                if {abs($x - $u) < 1.0 - 1e-6 && $low <= $b && $high >= $a} {set free 0}
+            }
+            if {$free} {set found_x $x}
+        }
+        if {$found_x eq ""} {error "no place for the riser of $net"}
+        lappend placed [list $found_x $low $high]
+        dict set result $net [dict create x $found_x channels $joined]
+    }
+    return $result
 }

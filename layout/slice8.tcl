@@ -166,34 +166,6 @@ proc pins {exits way side} {
     return $found
 }
 
-# Draw a guard ring on the centre lines given
-proc ring {kind net x0 y0 x1 y1} {
-    switch -- $kind {
-        ntap {set types {plus_diff_type nsd plus_contact_type nsc sub_type nwell}}
-        ptap {set types {plus_diff_type psd plus_contact_type psc sub_type psub}}
-        mvptap {set types {plus_diff_type mvpsd plus_contact_type mvpsc sub_type psub}}
-    }
-
-    # The top and bottom contact rows stop short of the corners, where
-    # they would crowd the side rows
-    set across [expr {100.0 * ($x1 - $x0 - 1.37) / ($x1 - $x0 - 0.17)}]
-    if {$lay::live} {
-        set parameters [dict merge $sky130::ruleset $types [list \
-            guard_sub_surround 0 full_metal 1 rlcov 100 tbcov 100 \
-            glc 1 grc 1 gtc 1 gbc 1 viagl 100 viagr 100 viagt $across viagb $across]]
-        set xc [expr {($x0 + $x1) / 2.0}]
-        set yc [expr {($y0 + $y1) / 2.0}]
-        lay::box $xc $yc $xc $yc
-        tech unlock *
-        sky130::guard_ring [- $x1 $x0] [- $y1 $y0] $parameters
-        tech revert
-    }
-    lay::note m1 $net [- $x0 0.115] $y0 [+ $x0 0.115] $y1
-    lay::note m1 $net [- $x1 0.115] $y0 [+ $x1 0.115] $y1
-    lay::note m1 $net [+ $x0 0.6] [- $y0 0.115] [- $x1 0.6] [+ $y0 0.115]
-    lay::note m1 $net [+ $x0 0.6] [- $y1 0.115] [- $x1 0.6] [+ $y1 0.115]
-}
-
 # Mirror array in its ring, with a dummy column at each end. Each row
 # carries the drains of the copies on metal3 tracks over it, and metal4
 # risers over the centre column take them up. The diodes tie their drains
@@ -291,7 +263,7 @@ proc mirror_array {x0 y0} {
     }
     lay::vwire m2 $mirror_gate $xmid [lindex $gates 0] [lindex $gates end]
 
-    ring mvptap VSS $x0 $y0 $xr $yr
+    lay::ring mvptap VSS $x0 $y0 $xr $yr
     return [dict create risers $risers top $yr right [- $xr 1.2] \
         pins [list [list $mirror_gate $xmid [lindex $gates end] below]]]
 }
@@ -476,9 +448,9 @@ proc draw_pixel {plan} {
 
     # Draw the rings, and a well that meets the next pixel's
     set width [expr {$right + 1.2 + $edge}]
-    ring ptap VSS $edge $y_cring [- $width $edge] $y_ctop
-    ring ntap VDD $edge $y_nring [- $width $edge] $y_ptop
-    ring ntap VDD $edge $y_pring [- $width $edge] $ntop
+    lay::ring ptap VSS $edge $y_cring [- $width $edge] $y_ctop
+    lay::ring ntap VDD $edge $y_nring [- $width $edge] $y_ptop
+    lay::ring ntap VDD $edge $y_pring [- $width $edge] $ntop
     if {$lay::live} {
         lay::box 0 [- $y_nring 1.0] $width [+ $ntop 1.0]
         paint nwell

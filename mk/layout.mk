@@ -1,4 +1,4 @@
-# Slice layout, its LVS netlist and its picture
+# Slice and bias generator layouts, their LVS netlists and the slice picture
 
 LAYOUT_BUILD := $(BUILD)/layout
 LAYOUT_MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
@@ -7,10 +7,11 @@ PYTHON_EXE ?= python3
 
 .PHONY: layout layout-check layout-png
 
-# Draw the slice in every build, since its sign-off reads the drawing
+# Draw the slice and the bias generator in every build, since their sign-off reads the drawings
 all: layout
 
-layout: $(LAYOUT_BUILD)/slice8.gds $(LAYOUT_BUILD)/pixel_lvs.spice
+layout: $(LAYOUT_BUILD)/slice8.gds $(LAYOUT_BUILD)/pixel_lvs.spice \
+  $(LAYOUT_BUILD)/vfgen.gds $(LAYOUT_BUILD)/vfgen_lvs.spice
 
 # Draw the slice with Magic and the kit's device generators
 $(LAYOUT_BUILD)/slice8.gds: layout/slice8.tcl layout/route.tcl
@@ -32,7 +33,26 @@ $(LAYOUT_BUILD)/pixel_lvs.spice: $(BUILD)/schematic/pixel.spice
 	  END { if (!dropped) { print "no wire loads found in $<" > "/dev/stderr"; exit 1 } }' $< > $@.tmp
 	mv $@.tmp $@
 
-# Run DRC, LVS and the extraction on the slice alone
+# Draw the bias generator the same way
+$(LAYOUT_BUILD)/vfgen.gds: layout/vfgen.tcl layout/route.tcl
+	@mkdir -p $(@D)
+	@rm -f $@
+	@echo "magic: drawing vfgen, log in $(LAYOUT_BUILD)/vfgen.log"
+	@magic -dnull -noconsole -rcfile $(LAYOUT_MAGICRC) layout/vfgen.tcl \
+	  > $(LAYOUT_BUILD)/vfgen.log 2>&1 < /dev/null; \
+	  if ! grep -q '^vfgen: .* um2$$' $(LAYOUT_BUILD)/vfgen.log || ! test -s $@; then \
+	    grep -B20 -A12 'Error' $(LAYOUT_BUILD)/vfgen.log | grep -v '^Diagnostic'; \
+	    rm -f $@; echo "magic did not draw vfgen"; exit 1; fi
+	@grep '^layout:\|^vfgen:' $(LAYOUT_BUILD)/vfgen.log
+
+# Write the bias generator netlist for LVS without its estimated wire loads
+$(LAYOUT_BUILD)/vfgen_lvs.spice: $(BUILD)/schematic/vfgen.spice
+	@mkdir -p $(@D)
+	awk '/^[Cc]w[0-9]+ / { dropped++; next } { print } \
+	  END { if (!dropped) { print "no wire loads found in $<" > "/dev/stderr"; exit 1 } }' $< > $@.tmp
+	mv $@.tmp $@
+
+# Run DRC, LVS and the extraction on the slice and the bias generator
 layout-check: layout
 	signoff run signoff/slice8.toml --only drc,lvs,pex
 

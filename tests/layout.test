@@ -84,4 +84,29 @@ test layout-4.5 {metal3 follows its own wider rule} -body {
     list [spacing {{m3 A 0 0 1 1} {m3 B 1.2 0 2 1}}] [spacing {{m3 A 0 0 1 1} {m3 B 1.3 0 2 1}}]
 } -result {1 0}
 
+# Join the channels that share a net with metal4 risers
+test layout-5.1 {a net in one channel gets no riser} -body {
+    lay::risers {{{A 1 0 below}} {{B 1 0 below}}}
+} -result {}
+
+test layout-5.2 {a riser stands at the median of its pins and names its channels} -body {
+    lay::risers {{{A 1 0 below} {A 9 0 above}} {} {{A 4 0 below}}}
+} -result {A {x 4 channels {0 2}}}
+
+test layout-5.3 {risers whose channels overlap stand 1 um apart} -body {
+    dict map {net riser} [lay::risers {{{A 5 0 below} {B 5 0 below}} {{A 5 0 above} {B 5 0 above}}}] {
+        dict get $riser x
+    }
+} -result {A 5 B 6}
+
+test layout-5.4 {risers between different channels may share a place} -body {
+    dict map {net riser} [lay::risers {{{A 5 0 below}} {{A 5 0 above}} {{B 5 0 below}} {{B 5 0 above}}}] {
+        dict get $riser x
+    }
+} -result {A 5 B 5}
+
+test layout-5.5 {a riser stays within the limits given} -body {
+    dict get [lay::risers {{{A 1 0 below}} {{A 2 0 above}}} 3 10] A x
+} -result 3
+
 cleanupTests

@@ -218,11 +218,12 @@ C {lab_pin.sym} -20 720 0 0 {name=l111 lab=RANGE}
 C {lab_pin.sym} 20 750 0 0 {name=l112 lab=VSS}
 
 T {estimated wire loads} 400 500 0 0 0.4 0.4 {}
-C {parax_cap.sym} 400 600 0 0 {name=Cw1 gnd=VSS value=5f m=1}
+T {taken from the drawn block, extracted with capacitance only} 400 540 0 0 0.2 0.2 {}
+C {parax_cap.sym} 400 600 0 0 {name=Cw1 gnd=VSS value=80f m=1}
 C {lab_pin.sym} 400 590 0 0 {name=l113 lab=IREF}
-C {parax_cap.sym} 500 600 0 0 {name=Cw2 gnd=VSS value=5f m=1}
+C {parax_cap.sym} 500 600 0 0 {name=Cw2 gnd=VSS value=65f m=1}
 C {lab_pin.sym} 500 590 0 0 {name=l114 lab=A}
-C {parax_cap.sym} 600 600 0 0 {name=Cw3 gnd=VSS value=3f m=1}
+C {parax_cap.sym} 600 600 0 0 {name=Cw3 gnd=VSS value=25f m=1}
 C {lab_pin.sym} 600 590 0 0 {name=l115 lab=PR}
-C {parax_cap.sym} 700 600 0 0 {name=Cw4 gnd=VSS value=3f m=1}
+C {parax_cap.sym} 700 600 0 0 {name=Cw4 gnd=VSS value=410f m=1}
 C {lab_pin.sym} 700 590 0 0 {name=l116 lab=QD}
