@@ -224,10 +224,11 @@ Wiring capacitance     1,838 fF in all (vfgen.wiring_fF)
 =====================  ==================================================
 
 The drawn block drops the schematic's estimated wire loads. The extraction
-gives the nodes that carry them the following capacitance to all other nets:
+gave the nodes that carry them the following capacitance to all other nets,
+and the schematic now carries these values as its estimates:
 
 ======  ================  ===================
-Node    Extracted (fF)    Schematic estimate
+Node    Extracted (fF)    First estimate (fF)
 ======  ================  ===================
 IREF    79.6              5 (Cw1)
 A       65.3              5 (Cw2)
