@@ -34,7 +34,7 @@ R5      Mn1 as a bare diode at 3 pA sits at Vds of 1-1.7 UT while    high      S
                                                                                                                                   (listed in signoff/pending).
 R6      CODE reaches the DAC unlatched: a change in the gap moves    high      ctrl latches CODE at STIM and holds it to SHORT.   stim_pulse changes CODE mid-phase and in
         3.2% of charge per LSB.                                                                                                   the gap; logic_bench CODE cases.
-R7      A first quiet watch at code 15 stores 16, which wraps to 0.  medium    Store min(code + 1, 15) and raise CAL_FAIL.        logic_bench case whose row goes quiet
+R7      A first quiet watch at 15 stores 16, which wraps to 0.      medium    Store min(code + 1, 15) and raise CAL_FAIL.        logic_bench case whose row goes quiet
                                                                                                                                   first at 15.
 R8      RANGE changed during a search puts a bright code in the      medium    RANGE is latched at CAL, a change while BUSY       logic_bench case with RANGE toggled while
         dim register.                                                          aborts with CAL_FAIL, registers kept.              BUSY.
@@ -80,8 +80,8 @@ at the three corners and reported the cases below.
 ======  ==========================================================  ========  =================================================  ==========================================
 Case    Failing case                                                Severity  Fix                                                Test or run that covers it
 ======  ==========================================================  ========  =================================================  ==========================================
-C1      With thin-oxide Mn1, the diode sits at 5 mV at 0.25 pA, so   high      Mn1, Mn2 and the copies are nfet_g5v0d10v5, whose  ``make pixel_mirror`` (R5 above).
-        the shared cascode's source moves with the code and the                diode stays above 8 UT at 0.25 pA.
+C1      With thin-oxide Mn1, the diode sits at 5 mV at 0.25 pA, so   high      Mn1, Mn2 and the copies are nfet_g5v0d10v5,       ``make pixel_mirror`` (R5 above).
+        the shared cascode's source moves with the code and the                whose diode stays above 8 UT at 0.25 pA.
         copies gain 35% at 3.4 pA at ff_hot; the dim edge margin
         falls to 5.5%.
 C2      Mp2's cascode at L 1 um sits 0.14 V below H and leaves       medium    The cascode is W 4 um, L 8 um, with Mv's W/L and   ``make pixel_trip`` at the three corners.
@@ -106,3 +106,30 @@ design and cannot be caught by any bench: dropping the first flop of the fire
 synchroniser, and storing into the present rather than the latched range.
 The reset test reports ``unknown_outputs = 0`` on the RTL and on the mapped
 netlist with the kit's Verilog models.
+
+Review of the first cut
+-----------------------
+
+The first cut of the whole IP was read (netlists, benches, decks, the
+logic), and the row was run with the bench's own deck writer at tt. Each
+finding below was repaired without easing a requirement.
+
+======  ==========================================================  ========  =================================================  ==========================================
+Case    Failing case                                                Severity  Fix                                                Test or run that covers it
+======  ==========================================================  ========  =================================================  ==========================================
+L1      The bright benches lit the dark pixels with 10 nA instead   high      The specification's scene (10 pA plus the dark     tests/rowbench.test checks the currents
+        of 10 pA, so every bright figure described a contrast of              current) in row_bright and system.                 of pixels 19, 20, 30 and 31 in both
+        2.5, not 2500.                                                                                                           ranges; row_bright rows.
+L2      Bright bar at tt, code 1: pixels 20-22 and 28-30 fire.      high      RANGE steers the VF replica's current (10 nA dim,  ``make pixel_window`` prints lambda and
+        The network's reach was lambda 1.9 in the bright lit                  3 nA bright into twelve copies of Ms), lambda      the threshold codes of the bar at the
+        pixels (1.6 in weak inversion), so the third lit pixel                near 1 in each range. The copies had no            three corners; ``make pixel_ratio``
+        sat at 1.16.                                                          systematic offset: a uniform row reads 1.002.      prints the uniform centre ratio;
+                                                                                                                                 doc/threshold_window.rst.
+L3      The pattern decks took their operating point at TRIM 0,     high      Row benches find the code by operating points and  row_dim, row_noise and system rows.
+        then 15, and loaded the stored code at 0.3 ms, so the                 start the scene from its operating point at that
+        pixels still moved in the window.                                     code.
+L4      Co-simulated searches with 50 mismatched pixels outlasted   high      Operating-point search in the row benches, the     CPU per bench in the README.
+        30 minutes in bright; CI took 76 minutes.                             logic's own search in the whole-IP bench only.
+L5      pixel_trip read 9.5/3.5 ms in one document and 5.7/7.0 ms   low       One run, named, in both.                           ``make pixel_trip``.
+        in the other.
+======  ==========================================================  ========  =================================================  ==========================================
