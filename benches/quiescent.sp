@@ -17,8 +17,10 @@ istim 0 iref_stim 1u
 * bright range, clock running, no search and no pulse
 vrange range_src 0 {vdd}
 rrange range_src range 1k
-* sharp clock edges, because the mapped flops race in ngspice behind slow ones
-vclk clk_src 0 pulse(0 {vdd} 0 100p 100p 24.9u 50u)
+* Start the clock 5 us in, away from the first time step. KLU keeps the pivot
+* order of that step, and one taken inside a clock edge, where the electrode
+* capacitor stamps 1e5 S, left E1 and E2 too noisy to converge.
+vclk clk_src 0 pulse(0 {vdd} 5u 1n 1n 24.999u 50u)
 rclk clk_src clk 1k
 vrst rst_src 0 pwl(0 0 20u 0 20.01u {vdd})
 rrst rst_src rst_n 1k
@@ -196,7 +198,13 @@ xtop vpwr 0 vpwrh iref_pix iref_stim range clk rst_n lows lows
 
 .control
 set num_threads=1
+
+* Solve with KLU and bypass quiet devices. The reltol of the row benches
+* halves the time points at each clock edge of the mapped logic.
+option klu bypass=1 reltol=3e-3
 tran 20u 1.15m
+
+* average every supply and reference pin over 1 ms
 let supply = -v(vpwr) * i(vsupply)
 let stimulator = -v(vpwrh) * i(vsupplyh)
 let pixel_ref = v(iref_pix) * 10n

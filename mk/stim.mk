@@ -1,9 +1,7 @@
 # Stimulator project benches
 
-STIM_CORNERS ?= tt,ss_cold,ff_hot
-
 .PHONY: stim-short
 
-# Run the SHORT discharge bench, which has no row of its own
+# Check the SHORT discharge at every corner, as no row runs its bench
 stim-short: netlists
-	signoff sim signoff/akeril.toml stim_short --corner $(STIM_CORNERS) -j 2
+	tclsh scripts/stim_short.tcl
