@@ -6,17 +6,30 @@ namespace eval rowbench {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable usage "usage: tclsh rowbench.tcl bright|dim|noise"
 
-    # Light levels and timing of each range, in A and s
+    # Light of each range in A, lit on the bar and unlit elsewhere
     variable ranges {
-        bright {range 1 lit 25e-9 dark 10e-9 search_stop 0.040
-                load 0.3e-3 from 2e-3 to 4e-3 tmax 20e-6}
-        dim    {range 0 lit 10e-12 dark 0 search_stop 0.240
-                load 0.3e-3 from 8e-3 to 10e-3 tmax 100e-6}
+        bright {range 1 lit 25e-9 unlit 10e-12 tmax 20e-6}
+        dim    {range 0 lit 10e-12 unlit 0 tmax 100e-6}
     }
+    variable bar {20 30}
     variable dark_current 0.5e-12
     variable noise_rms 6e-12
     variable noise_step 50e-6
-    variable clock_period 50e-6
+
+    # Sampling windows from the start of the scene, in s
+    variable windows {bright 2e-3 dim 2e-3 noise 20e-3}
+
+    # Search conditions and the temperatures that check the stored code
+    variable search_temp 37
+    variable search_vdd 1.8
+    variable check_temps {10 45}
+    variable last_code 15
+
+    # Mp2 of the pixels read to show that every run of a bench has one draw
+    variable draw_pixels {1 30 50}
+
+    # CPU seconds of each ngspice run, by name
+    variable cpu {}
 }
 
 # Read a variable that signoff sets for a command bench
@@ -40,6 +53,13 @@ proc rowbench::spit {path text} {
     close $channel
 }
 
+proc rowbench::number {value what} {
+    if {![string is double -strict $value] || [string tolower $value] in {nan -nan inf -inf}} {
+        error "$what is not a number: $value"
+    }
+    return $value
+}
+
 # Take a printed figure out of an ngspice log
 proc rowbench::printed {log name} {
     set pattern "(?n)^\\s*[string map {. \\.} $name]\\s*=\\s*(\\S+)\\s*$"
@@ -47,11 +67,24 @@ proc rowbench::printed {log name} {
     if {![llength $values]} {
         error "ngspice printed no $name"
     }
-    set value [lindex $values end]
-    if {![string is double -strict $value]} {
-        error "$name is not a number: $value"
+    return [number [lindex $values end] $name]
+}
+
+# Take a printed list of numbers out of an ngspice log
+proc rowbench::printed_list {log name count} {
+    set pattern "(?n)^\\s*[string map {. \\.} $name]\\s*=\\s*(.*?)\\s*$"
+    set found [regexp -all -inline $pattern $log]
+    if {![llength $found]} {
+        error "ngspice printed no $name"
     }
-    return $value
+    set values [regexp -all -inline {\S+} [lindex $found end]]
+    if {[llength $values] != $count} {
+        error "$name has [llength $values] values, expected $count"
+    }
+    foreach value $values {
+        number $value $name
+    }
+    return $values
 }
 
 # Decode logic levels into a binary code, least significant bit first
@@ -72,21 +105,41 @@ proc rowbench::code {levels supply} {
     return $value
 }
 
-# Photocurrent of each pixel for a uniform scene or the bar on 20-30
-proc rowbench::currents {scene lit dark pixels} {
+# Photocurrent of each pixel for a uniform scene or the bar
+proc rowbench::currents {scene lit unlit pixels} {
     variable dark_current
+    variable bar
+    lassign $bar first last
     set result {}
     for {set pixel 1} {$pixel <= $pixels} {incr pixel} {
-        if {$scene eq "uniform" || ($pixel >= 20 && $pixel <= 30)} {
+        if {$scene eq "uniform" || ($scene eq "bar" && $pixel >= $first && $pixel <= $last)} {
             set light $lit
         } elseif {$scene eq "bar"} {
-            set light $dark
+            set light $unlit
         } else {
             error "unknown scene $scene"
         }
         lappend result [expr {$dark_current + $light}]
     }
     return $result
+}
+
+# Instance path of a pixel in row50
+proc rowbench::pixel_path {prefix pixel} {
+    if {![string is integer -strict $pixel] || $pixel < 1 || $pixel > 50} {
+        error "pixel $pixel outside 1 to 50"
+    }
+    if {$pixel > 48} {
+        return $prefix.xp$pixel
+    }
+    set slice [expr {($pixel - 1) / 8 + 1}]
+    set place [expr {($pixel - 1) % 8 + 1}]
+    return $prefix.xs$slice.xp$place
+}
+
+# Device of a kit transistor inside a pixel, as ngspice names it
+proc rowbench::device {prefix pixel name kind} {
+    return "@m.[pixel_path $prefix $pixel].$name.msky130_fd_pr__$kind"
 }
 
 # Header with the temperature and supply replaced
@@ -102,19 +155,6 @@ proc rowbench::retarget {header temp vdd} {
     return $header
 }
 
-# Logic wrapper with the project root filled in
-#
-# CLK reaches the logic as a digital source here. An analog clock puts two
-# breakpoints in every 50 us, which made a row run five times slower, and CLK
-# drives nothing but the logic.
-proc rowbench::ctrl_text {} {
-    variable root
-    set text [slurp [file join $root spice ctrl.spice]]
-    set text [string map [list {%vd(CLK VSS) } {} {+ [ d_clk d_rst_n_b} {+ [ d_rst_n_b} \
-        {alogic [ d_clk } {alogic [ CLK }] $text]
-    return [string map [list {$ROOT} $root] $text]
-}
-
 # Piecewise-linear logic level with 10 ns edges
 proc rowbench::pulse {start stop} {
     set rise 10e-9
@@ -122,105 +162,247 @@ proc rowbench::pulse {start stop} {
         [expr {$stop + $rise}] 0)"
 }
 
-# Bench around row50, vfgen and the logic
-proc rowbench::deck {title header scene setting options} {
-    variable root
-    variable clock_period
-    variable noise_rms
-    variable noise_step
-    # The bench's own reltol halves the time points of a search; gmin,
-    # abstol and chgtol stay as the configuration sets them
-    set lines [list "* $title" $header ".option reltol=3e-3"]
-    lappend lines [slurp [env SIGNOFF_NETLIST]]
-    foreach name {slice8 row50} {
-        lappend lines [slurp [file join $root spice $name.spice]]
+# Stored code from the fire counts of codes 0, 1, 2 and on
+#
+# The first quiet code plus one is stored, at most the last code. A code
+# whose operating point was not found (unsolved) is not quiet: at a quiet
+# code every B rests on its lower clamp, which converges at once. A search
+# that reaches the last code without a quiet one has failed and stores the
+# last code, as the logic does.
+proc rowbench::trim_rule {counts} {
+    variable last_code
+    if {![llength $counts]} {
+        error "no fire counts"
     }
-    lappend lines [ctrl_text]
-
-    # Supplies and references
-    lappend lines "vsupply vpwr 0 {vdd}" \
-        "iref vpwr iref_pix 10n" \
-        "rrange range_src range 1k" \
-        "vrange range_src 0 [expr {[dict get $setting range] ? "{vdd}" : 0}]"
-
-    # Photodiodes: current source beside the junction capacitance
-    set pixel 0
-    set uniform [currents uniform [dict get $setting lit] [dict get $setting dark] 50]
-    foreach current [currents $scene [dict get $setting lit] \
-            [dict get $setting dark] 50] {
-        incr pixel
-        if {[dict exists $options switch]} {
-            # Uniform light until the switch, then the scene
-            set time [dict get $options switch]
-            set before [lindex $uniform [expr {$pixel - 1}]]
-            set current "pwl(0 $before $time $before [expr {$time + 1e-6}] $current)"
+    if {[llength $counts] > $last_code + 1} {
+        error "[llength $counts] fire counts for codes 0 to $last_code"
+    }
+    set code 0
+    foreach count $counts {
+        if {$count ne "unsolved" && (![string is integer -strict $count] || $count < 0)} {
+            error "fire count $count at code $code is not a count"
         }
-        lappend lines "ipd$pixel pd$pixel 0 $current" "cpd$pixel pd$pixel 0 0.1p"
-        if {[dict exists $options noise] && $scene eq "bar"} {
-            lappend lines "ipn$pixel pd$pixel 0\
-                trrandom(2 $noise_step 0 $noise_rms 0)"
+        if {$count eq "0"} {
+            if {$code != [llength $counts] - 1} {
+                error "the search went on after quiet code $code"
+            }
+            set stored [expr {min($code + 1, $last_code)}]
+            return [dict create code $stored quiet $code failed 0]
+        }
+        incr code
+    }
+    if {[llength $counts] != $last_code + 1} {
+        error "the search stopped at code [expr {$code - 1}] with pixels firing"
+    }
+    return [dict create code $last_code quiet {} failed 1]
+}
+
+# Space constant from the net lateral currents of an edge pixel and the next
+#
+# The net current (injected less vertical) falls by r a pixel into the lit
+# side of an edge, and the discrete network gives 1/lambda^2 = r + 1/r - 2.
+proc rowbench::lambda {edge next} {
+    number $edge "edge current"
+    number $next "next current"
+    if {$edge == 0} {
+        error "no net lateral current at the edge pixel"
+    }
+    set ratio [expr {double($next) / $edge}]
+    if {$ratio <= 0 || $ratio >= 1} {
+        error "net current ratio $ratio is outside 0 to 1"
+    }
+    return [expr {1.0 / sqrt($ratio + 1.0 / $ratio - 2.0)}]
+}
+
+# Lambda at the left (20, 21) and right (30, 29) boundaries from a log
+proc rowbench::lambda_figures {log} {
+    set currents [printed_list $log lambda_currents 8]
+    lassign $currents inject20 vertical20 inject21 vertical21 \
+        inject29 vertical29 inject30 vertical30
+    return [list \
+        [lambda [expr {$inject20 - $vertical20}] [expr {$inject21 - $vertical21}]] \
+        [lambda [expr {$inject30 - $vertical30}] [expr {$inject29 - $vertical29}]]]
+}
+
+# Mp3 and Mv currents of the boundary pixels, saved in a transient
+proc rowbench::lambda_vectors {prefix} {
+    set vectors {}
+    foreach pixel {20 21 29 30} {
+        lappend vectors "[device $prefix $pixel xmp3 pfet_01v8]\[id\]" \
+            "[device $prefix $pixel xmv pfet_01v8]\[id\]"
+    }
+    return $vectors
+}
+
+# Control lines that print those currents at the operating point
+proc rowbench::lambda_lines {prefix} {
+    set lines {}
+    set names {}
+    set index 0
+    foreach vector [lambda_vectors $prefix] {
+        lappend lines "let current$index = $vector" "let start$index = current$index\[0\]"
+        lappend names "\$&start$index"
+        incr index
+    }
+    lappend lines "echo \"lambda_currents = [join $names]\""
+    return $lines
+}
+
+# Control lines that print the threshold shift of Mp2 in a few pixels
+proc rowbench::draw_lines {prefix} {
+    variable draw_pixels
+    set lines {}
+    set names {}
+    foreach pixel $draw_pixels {
+        lappend lines "let draw$pixel = [device $prefix $pixel xmp2 pfet_01v8]\[delvto\]"
+        lappend names "\$&draw$pixel"
+    }
+    lappend lines "echo \"draw_delvto = [join $names]\""
+    return $lines
+}
+
+# Threshold shifts of the draw, checked to be the same in every run
+proc rowbench::same_draw {logs} {
+    variable draw_pixels
+    set reference {}
+    foreach {name log} $logs {
+        set values [printed_list $log draw_delvto [llength $draw_pixels]]
+        if {![llength $reference]} {
+            set reference $values
+            set first $name
+        } elseif {$values ne $reference} {
+            error "runs $first and $name drew different samples ($reference against $values)"
         }
     }
-
-    # Control inputs through 1 kOhm
-    lappend lines \
-        "vclock_rate clock_rate 0 1" \
-        "aclock clock_rate clk clock_20k" \
-        ".model clock_20k d_osc(cntl_array=\[0 2\] freq_array=\[[expr {1.0 / $clock_period}] [expr {1.0 / $clock_period}]\] duty_cycle=0.5 init_phase=0)" \
-        "vrst rst_src 0 pwl(0 0 0.1m 0 0.10001m {vdd})" \
-        "rrst rst_src rst_n 1k"
-    if {[dict exists $options extra_lines]} {
-        lappend lines {*}[dict get $options extra_lines]
+    if {![llength $reference]} {
+        error "no run to compare"
     }
-    foreach {name wave} [dict get $options inputs] {
-        lappend lines "v$name ${name}_src 0 $wave" "r$name ${name}_src $name 1k"
-    }
+    return $reference
+}
 
-    # Row, bias and logic, alone or inside the top cell
-    set pds {}
-    set edges {}
+# Control lines of the operating-point search
+#
+# The hysteresis stage is a latch that an operating point can leave
+# metastable, so each pixel is judged by O1 against half the supply. O1 is a
+# plain function of B. The loop stops at the first quiet code.
+proc rowbench::search_lines {prefix sources trims supply} {
+    variable last_code
+    set half [expr {0.5 * $supply}]
+    set levels {}
+    set fired {}
     for {set pixel 1} {$pixel <= 50} {incr pixel} {
-        lappend pds pd$pixel
-        lappend edges edge$pixel
-        lappend lines "cedge$pixel edge$pixel 0 10f"
+        lappend levels "\$&o1_$pixel"
+        lappend fired "(o1_$pixel lt $half)"
     }
-    set inputs "clk rst_n cal stim range code0 code1 code2 code3 code4\
-        trim_in0 trim_in1 trim_in2 trim_in3 trim_load"
-    if {[dict exists $options top]} {
-        foreach name {stimulator akeril} {
-            lappend lines [slurp [file join $root spice $name.spice]]
+    set lines [list "set quiet = 0"]
+    for {set code 0} {$code <= $last_code} {incr code} {
+        lappend lines "if \$quiet = 0"
+        set bit 0
+        foreach source $sources {
+            set level [expr {($code >> $bit) & 1 ? $supply : 0}]
+            lappend lines "alter $source dc = $level"
+            incr bit
         }
-        lappend lines "vsupplyh vpwrh 0 {vddh}" "istim 0 iref_stim 1u" \
-            "velectrode e1 e1m 0" "relectrode e1m em 1k" "celectrode em e2 1u" \
-            "xtop vpwr 0 vpwrh iref_pix iref_stim range clk rst_n cal stim\
-                code0 code1 code2 code3 code4 trim_in0 trim_in1 trim_in2 trim_in3 trim_load\
-                tout0 tout1 tout2 tout3 busy cal_done cal_fail e1 e2 $pds $edges akeril"
-    } else {
-        lappend lines "xbias iref_pix range vf vg va vb vfl vbl vbh vpwr 0 vfgen" \
-            "xrow $pds $edges trim0 trim1 trim2 trim3 vf vg va vb vfl vbl vbh vpwr 0 row50" \
-            "xctrl $inputs $edges trim0 trim1 trim2 trim3 tout0 tout1 tout2 tout3\
-                busy cal_done cal_fail en sign unsign short dcode0 dcode1 dcode2 dcode3 dcode4\
-                vpwr 0 ctrl"
+        lappend lines "op"
+        for {set pixel 1} {$pixel <= 50} {incr pixel} {
+            lappend lines "let o1_$pixel = v([pixel_path $prefix $pixel].o1)"
+        }
+        set names {}
+        set bit 0
+        foreach trim $trims {
+            lappend lines "let trim_level$bit = v($trim)"
+            lappend names "\$&trim_level$bit"
+            incr bit
+        }
+        lappend lines \
+            "echo \"trim_lines_$code = [join $names]\"" \
+            "echo \"o1_code_$code = [join $levels]\"" \
+            "let fired = [join $fired +]" \
+            "if fired = 0" "set quiet = 1" "end" "end"
     }
-    if {[dict exists $options save]} {
-        lappend lines ".save [join [dict get $options save]]"
+    return $lines
+}
+
+# Operating points that ngspice found only by its transient fallback
+#
+# When every stepping method fails, ngspice runs 10 us of transient and
+# takes the end as the operating point. Slow nodes are then far from DC.
+proc rowbench::fallbacks {text} {
+    regexp -all -line {^Note: Transient op started} $text
+}
+
+# Fire counts of a search log, each code checked on the TRIM lines
+#
+# The log is written line by line, so the notes of each operating point come
+# before the levels that it printed. A code solved only by the transient
+# fallback is counted as unsolved.
+proc rowbench::search_counts {log supply} {
+    set counts {}
+    set rest $log
+    for {set code 0} {[regexp "(?n)^o1_code_$code = " $rest]} {incr code} {
+        if {![regexp -indices "(?n)^trim_lines_$code = " $rest place]} {
+            error "ngspice printed no trim_lines_$code"
+        }
+        set before [string range $rest 0 [lindex $place 0]]
+        set rest [string range $rest [lindex $place 0] end]
+        set levels [printed_list $rest trim_lines_$code 4]
+        set shown [code $levels $supply]
+        if {$shown != $code} {
+            error "TRIM lines show code $shown during the search at code $code"
+        }
+        set count 0
+        foreach level [printed_list $rest o1_code_$code 50] {
+            if {$level < 0.5 * $supply} {
+                incr count
+            }
+        }
+        lappend counts [expr {[fallbacks $before] ? "unsolved" : $count}]
     }
-    lappend lines \
-        ".control" "set num_threads=1" [dict get $options control] ".endc" ".end"
-    return [join $lines \n]
+    if {![llength $counts]} {
+        error "the search printed no operating point"
+    }
+    return $counts
+}
+
+# CPU seconds of the children from the output of the shell's times
+proc rowbench::cpu_seconds {text} {
+    set lines [split [string trim $text] \n]
+    if {[llength $lines] != 2} {
+        error "times printed [llength $lines] lines, expected 2"
+    }
+    set fields [regexp -all -inline {\S+} [lindex $lines 1]]
+    if {[llength $fields] != 2} {
+        error "times printed no user and system time: [lindex $lines 1]"
+    }
+    set total 0.0
+    foreach field $fields {
+        if {![regexp {^([0-9]+)m([0-9]+(\.[0-9]*)?)s$} $field -> minutes seconds]} {
+            error "times printed a garbled time: $field"
+        }
+        set total [expr {$total + 60 * $minutes + $seconds}]
+    }
+    return $total
 }
 
 # Run one deck and return its log
 proc rowbench::simulate {name text} {
+    variable cpu
     set dir [env SIGNOFF_DIR]
     set deck [file join $dir $name.sp]
     set log [file join $dir $name.log]
+    set times [file join $dir $name.times]
     spit $deck $text
     puts "running $name"
-    if {[catch {exec sh -c "cd \"$dir\" && ngspice -b $name.sp" > $log 2>@1} message]} {
+    flush stdout
+
+    # Line buffering keeps ngspice's notes in order with the values it prints
+    set script "cd \"$dir\" && { stdbuf -oL ngspice -b $name.sp > $name.log 2>&1;\
+        status=\$?; times > $name.times; exit \$status; }"
+    if {[catch {exec sh -c $script} message]} {
         error "ngspice failed on $name: $message (see $log)"
     }
     set output [slurp $log]
+    dict set cpu $name [cpu_seconds [slurp $times]]
 
     # The Icarus bridge reports a rejected analog step after the logic has
     # moved on as a time reversal; it goes on, so these lines are counted
@@ -231,141 +413,217 @@ proc rowbench::simulate {name text} {
         puts "$name: $reversals time reversals reported by the Icarus bridge"
     }
     regsub -all -line $reversal $output {} checked
-    if {[regexp -line {^.*(Error|error:|failed!).*$} $checked line]} {
+    if {[regexp -line {^.*(Error|error:|failed!|Timestep too small).*$} $checked line]} {
         error "ngspice reported a problem in $name: $line"
     }
     return $output
 }
 
-# Trim search under uniform light at 37 C and 1.8 V
-proc rowbench::search {setting options} {
-    variable clock_period
-    set header [slurp [env SIGNOFF_HEADER]]
-    set supply [env SIGNOFF_VDD]
-    if {[dict exists $options nominal_search]} {
-        set header [retarget $header 37 1.8]
-        set supply 1.8
+# Print the fire count of each code of a search
+proc rowbench::print_counts {prefix counts} {
+    set code 0
+    foreach count $counts {
+        if {$count eq "unsolved"} {
+            puts "${prefix}unsolved_code_$code = 1"
+        } else {
+            puts "${prefix}fired_code_$code = $count"
+        }
+        incr code
     }
-    set stop [dict get $setting search_stop]
-    set tmax [dict get $setting tmax]
-    set control [join [list \
-        "stop when v(done_late) > [expr {0.5 * $supply}]" \
-        "stop when v(fail_late) > [expr {0.5 * $supply}]" \
-        "tran $tmax $stop 0 $tmax" \
-        "let last = length(time) - 1" \
-        "let search_end = time\[last\]" \
-        "echo \"search_s = \$&search_end\"" \
-        "let level0 = v(tout0)\[last\]" "let level1 = v(tout1)\[last\]" \
-        "let level2 = v(tout2)\[last\]" "let level3 = v(tout3)\[last\]" \
-        "echo \"trim_levels = \$&level0 \$&level1 \$&level2 \$&level3\"" \
-        "let done_level = v(cal_done)\[last\]" "let fail_level = v(cal_fail)\[last\]" \
-        "echo \"cal_done_v = \$&done_level\"" \
-        "echo \"cal_fail_v = \$&fail_level\""] \n]
-    # Read the register about three cycles after the search ends
-    dict set options extra_lines [list "rdone cal_done done_late 1meg" "cdone done_late 0 200p" \
-        "rfail cal_fail fail_late 1meg" "cfail fail_late 0 200p"]
-    set inputs [list cal [pulse 0.3e-3 0.5e-3] stim 0 \
-        code0 0 code1 0 code2 0 code3 0 code4 0 \
-        trim_in0 0 trim_in1 0 trim_in2 0 trim_in3 0 trim_load 0]
-    dict set options inputs $inputs
-    dict set options control $control
-    dict set options save {v(done_late) v(fail_late) v(cal_done) v(cal_fail)
-        v(tout0) v(tout1) v(tout2) v(tout3)}
-    set name [expr {[dict exists $options name] ? [dict get $options name] : "search"}]
-    set log [simulate $name [deck "row trim search" $header uniform $setting $options]]
-
-    # Stored code from the register
-    regexp -line {^trim_levels = (.*)$} $log -> levels
-    if {![info exists levels]} {
-        error "search printed no trim levels"
-    }
-    set done [expr {[printed $log cal_done_v] > 0.5 * $supply}]
-    set failed [expr {[printed $log cal_fail_v] > 0.5 * $supply}]
-    return [dict create code [code $levels $supply] done $done failed $failed]
 }
 
-# Pattern with the stored code loaded, at the corner's temperature and supply
-proc rowbench::pattern {setting options code} {
-    set header [slurp [env SIGNOFF_HEADER]]
-    set from [dict get $setting from]
-    set to [dict get $setting to]
-    set tmax [dict get $setting tmax]
-    set load [dict get $setting load]
-    set stop $to
-    set extra {}
-    if {[dict exists $options extra]} {
-        lassign [dict get $options extra] stop extra
+# Print the CPU seconds of every run and their sum
+proc rowbench::report_cpu {} {
+    variable cpu
+    set total 0.0
+    dict for {name seconds} $cpu {
+        puts "cpu_${name}_s = [format %.1f $seconds]"
+        set total [expr {$total + $seconds}]
     }
-    set prefix [expr {[dict exists $options top] ? "xtop.xrow" : "xrow"}]
+    puts "cpu_s = [format %.1f $total]"
+}
+
+# Bench around row50 and vfgen, TRIM driven through kit buffers
+#
+# Every run of a bench holds the same transistors in the same order, so the
+# header's seed draws the same sample in each. Sources draw nothing.
+proc rowbench::deck {title header currents setting code control options} {
+    variable root
+    variable noise_rms
+    variable noise_step
+    set lines [list "* $title" $header]
+    lappend lines [slurp [env SIGNOFF_NETLIST]]
+    foreach name {slice8 row50} {
+        lappend lines [slurp [file join $root spice $name.spice]]
+    }
+
+    # Supplies and references
+    lappend lines "vsupply vpwr 0 {vdd}" \
+        "iref vpwr iref_pix 10n" \
+        "rrange range_src range 1k" \
+        "vrange range_src 0 [expr {[dict get $setting range] ? "{vdd}" : 0}]"
+
+    # Photodiodes: current source beside the junction capacitance
+    set pixel 0
+    set pds {}
+    set edges {}
+    foreach current $currents {
+        incr pixel
+        lappend lines "ipd$pixel pd$pixel 0 dc $current" "cpd$pixel pd$pixel 0 0.1p"
+        lappend pds pd$pixel
+        lappend edges edge$pixel
+    }
+    if {$pixel != 50} {
+        error "$pixel photocurrents for a row of 50"
+    }
+
+    # TRIM lines through 1 kOhm and a kit buffer each
+    for {set bit 0} {$bit < 4} {incr bit} {
+        set level [expr {($code >> $bit) & 1 ? "{vdd}" : 0}]
+        lappend lines "vtrim$bit trim${bit}_src 0 dc $level" \
+            "rtrim$bit trim${bit}_src trim${bit}_in 1k" \
+            "xtrim$bit trim${bit}_in 0 0 vpwr vpwr trim$bit sky130_fd_sc_hd__buf_2"
+    }
+
+    # Bias, row and the EDGE loads
+    lappend lines "xbias iref_pix range vf vg va vb vfl vbl vbh vpwr 0 vfgen" \
+        "xrow $pds $edges trim0 trim1 trim2 trim3 vf vg va vb vfl vbl vbh vpwr 0 row50"
+    foreach edge $edges {
+        lappend lines "c$edge $edge 0 10f"
+    }
+
+    # Noise sources after the row, which they leave at zero in the
+    # transient's operating point. Given a dc value, trrandom stays silent.
+    if {[dict exists $options noise]} {
+        for {set pixel 1} {$pixel <= 50} {incr pixel} {
+            lappend lines "ipn$pixel pd$pixel 0 trrandom(2 $noise_step 0 $noise_rms 0)"
+        }
+    }
+
+    if {[dict exists $options save] && [llength [dict get $options save]]} {
+        lappend lines ".save [join [dict get $options save]]"
+    }
+    lappend lines ".control" "set num_threads=1" {*}$control ".endc" ".end"
+    return [join $lines \n]
+}
+
+# Operating-point search under uniform light, one run
+proc rowbench::search {setting temp name} {
+    variable search_vdd
+    variable last_code
+    set header [retarget [slurp [env SIGNOFF_HEADER]] $temp $search_vdd]
+    set lit [dict get $setting lit]
+    set control [search_lines xrow {vtrim0 vtrim1 vtrim2 vtrim3} {trim0 trim1 trim2 trim3} \
+        $search_vdd]
+    lappend control {*}[draw_lines xrow]
+    set text [deck "row trim search at $temp C" $header [currents uniform $lit $lit 50] \
+        $setting 0 $control {}]
+    set log [simulate $name $text]
+    set counts [search_counts $log $search_vdd]
+    set result [trim_rule $counts]
+    dict set result counts $counts
+    dict set result log $log
+    return $result
+}
+
+# Scene from its operating point at the stored code, corner conditions
+proc rowbench::scene {setting code window options} {
+    variable noise_step
+    set header [slurp [env SIGNOFF_HEADER]]
+    set supply [env SIGNOFF_VDD]
     set vectors {}
     for {set pixel 1} {$pixel <= 50} {incr pixel} {
         lappend vectors v(edge$pixel)
     }
-    set control [join [list \
-        "tran $tmax $stop 0 $tmax" \
+    set tmax [dict get $setting tmax]
+    if {[dict exists $options noise]} {
+        set tmax [expr {min($tmax, $noise_step)}]
+    }
+    set control [list "tran $tmax $window 0 $tmax" \
+        {*}[lambda_lines xrow] {*}[draw_lines xrow] \
         "set wr_singlescale" "set wr_vecnames" \
-        "wrdata edges.txt $vectors" \
-        "let last = length(time) - 1" \
-        "let b20 = v($prefix.xs3.xp4.b)\[last\]" \
-        "echo \"b20_v = \$&b20\"" \
-        {*}$extra] \n]
-    set inputs [list cal 0 trim_load [pulse $load [expr {$load + 0.2e-3}]]]
-    if {[dict exists $options stim]} {
-        lappend inputs {*}[dict get $options stim]
-    } else {
-        lappend inputs stim 0 code0 0 code1 0 code2 0 code3 0 code4 0
+        "wrdata scene.edges.txt $vectors"]
+    dict set options save [list {*}$vectors {*}[lambda_vectors xrow]]
+    set currents [currents bar [dict get $setting lit] [dict get $setting unlit] 50]
+    set log [simulate scene [deck "row scene" $header $currents $setting $code $control $options]]
+    if {[fallbacks $log]} {
+        error "the scene's operating point came from the transient fallback, not from DC"
     }
-    foreach bit {0 1 2 3} {
-        lappend inputs trim_in$bit [expr {($code >> $bit) & 1 ? "{vdd}" : 0}]
-    }
-    dict set options inputs $inputs
-    dict set options control $control
-    set saved [list {*}$vectors v($prefix.xs3.xp4.b)]
-    if {[dict exists $options saved]} {
-        lappend saved {*}[dict get $options saved]
-    }
-    dict set options save $saved
-    set name [expr {[dict exists $options name] ? [dict get $options name] : "pattern"}]
-    set log [simulate $name [deck "row pattern" $header bar $setting $options]]
-    file rename -force [file join [env SIGNOFF_DIR] edges.txt] \
-        [file join [env SIGNOFF_DIR] $name.edges.txt]
-    set figures [edges::measure [file join [env SIGNOFF_DIR] $name.edges.txt] \
-        -vdd [env SIGNOFF_VDD] -from $from -to $to]
-    dict set figures b20_mv [format %.2f [expr {1000.0 * [printed $log b20_v]}]]
+    set path [file join [env SIGNOFF_DIR] scene.edges.txt]
+    set figures [edges::measure $path -vdd $supply -from 0 -to $window]
+    dict set figures lambda [lambda_figures $log]
     dict set figures log $log
     return $figures
 }
 
 proc rowbench::main {argv} {
     variable ranges
+    variable windows
     variable usage
+    variable search_temp
+    variable check_temps
     if {[llength $argv] != 1} {
         error $usage
     }
     set kind [lindex $argv 0]
-    set options {nominal_search 1}
+    set options {}
     switch -- $kind {
         bright - dim {
-            set setting [dict get $ranges $kind]
+            set range $kind
         }
         noise {
-            set setting [dict get $ranges dim]
-            dict set setting from 8e-3
-            dict set setting to 28e-3
+            set range dim
             dict set options noise 1
         }
         default {
             error $usage
         }
     }
+    set setting [dict get $ranges $range]
+    set window [dict get $windows $kind]
 
-    set trim [search $setting $options]
-    puts "trim_code = [dict get $trim code]"
-    puts "cal_done = [dict get $trim done]"
-    puts "cal_fail = [dict get $trim failed]"
-    set figures [pattern $setting $options [dict get $trim code]]
-    foreach name {boundary_error_px false_px missed_boundaries b20_mv} {
+    # Search at 37 C and 1.8 V
+    set trim [search $setting $search_temp search]
+    set code [dict get $trim code]
+    print_counts "" [dict get $trim counts]
+    puts "trim_code = $code"
+    puts "trim_failed = [dict get $trim failed]"
+    set logs [list search [dict get $trim log]]
+
+    # Search again at the ends of the temperature range
+    #
+    # Only on the typical corner's draws, because each search costs about
+    # three minutes of a row's CPU time and the three corners already cover
+    # 10 C and 45 C in their own scenes.
+    if {$kind ne "noise" && [env SIGNOFF_CORNER] eq "tt"} {
+        foreach temp $check_temps {
+            set check [search $setting $temp search_${temp}c]
+            lappend logs search_${temp}c [dict get $check log]
+            puts "code_${temp}c = [dict get $check code]"
+            if {[dict get $check failed]} {
+                puts "search at $temp C found no quiet code"
+            }
+        }
+        puts "code_${search_temp}c = $code"
+    }
+
+    # Scene at the stored code
+    set figures [scene $setting $code $window $options]
+    lappend logs scene [dict get $figures log]
+    foreach name {boundary_error_px false_px missed_boundaries} {
         puts "$name = [dict get $figures $name]"
+    }
+    lassign [dict get $figures lambda] left right
+    puts "lambda_$range = [format %.3f $left]"
+    puts "lambda_${range}_right = [format %.3f $right]"
+
+    # Show that every run drew the same sample
+    set draw [same_draw $logs]
+    puts "draw_mp2_30_mv = [format %.3f [expr {1000.0 * [lindex $draw 1]}]]"
+    report_cpu
+
+    if {[dict get $trim failed]} {
+        error "the trim search found no quiet code up to 15"
     }
 }
 

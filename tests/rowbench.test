@@ -3,6 +3,15 @@
 package require tcltest
 namespace import ::tcltest::*
 source [file join [file dirname [file normalize [info script]]] .. scripts rowbench.tcl]
+set cases [file join [file dirname [file normalize [info script]]] cases]
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance * abs($expected)}
+}
+
+proc slurp_case {name} {
+    rowbench::slurp [file join $::cases $name]
+}
 
 test code-1 {binary code, least significant bit first} {
     rowbench::code {1.8 0 1.8 0} 1.8
@@ -40,19 +49,294 @@ test printed-4 {a dot in a name is literal} -body {
     rowbench::printed "bxc = 1\n" b.c
 } -returnCodes error -match glob -result {*printed no*}
 
-test currents-1 {the bar lights pixels 20 to 30 only} {
-    set values [rowbench::currents bar 10e-12 0 50]
-    list [lindex $values 18] [lindex $values 19] [lindex $values 29] [lindex $values 30]
+test printed-5 {nan is not a number} -body {
+    rowbench::printed "b = nan\n" b
+} -returnCodes error -match glob -result {*not a number*}
+
+test printed-list-1 {a printed list is split into numbers} {
+    rowbench::printed_list "x = 1\nvalues = 1 -2.5 3E-12\n" values 3
+} {1 -2.5 3E-12}
+
+test printed-list-2 {a short list is an error} -body {
+    rowbench::printed_list "values = 1 2\n" values 3
+} -returnCodes error -match glob -result {*2 values, expected 3*}
+
+test printed-list-3 {a garbled entry is an error} -body {
+    rowbench::printed_list "values = 1 two 3\n" values 3
+} -returnCodes error -match glob -result {*not a number*}
+
+test printed-list-4 {a missing list is an error} -body {
+    rowbench::printed_list "" values 3
+} -returnCodes error -match glob -result {*printed no values*}
+
+# Scene of the specification: "Bright range (25 nA lit, 10 pA elsewhere)",
+# "Dim range (10 pA lit, 0.5 pA elsewhere)", "Photodiodes are bench current
+# sources with junction capacitance and 0.5 pA dark current", "Light on
+# pixels 20 to 30". The dim range's 0.5 pA elsewhere is the dark current alone.
+proc scene {range} {
+    set setting [dict get $rowbench::ranges $range]
+    set values [rowbench::currents bar [dict get $setting lit] [dict get $setting unlit] 50]
+    set result {}
+    foreach pixel {19 20 30 31} {
+        lappend result [format %.6g [lindex $values [expr {$pixel - 1}]]]
+    }
+    return $result
+}
+
+test scene-1 {bright bar: 25 nA on pixels 20 to 30, 10 pA elsewhere, 0.5 pA dark on all} {
+    scene bright
+} {1.05e-11 2.50005e-08 2.50005e-08 1.05e-11}
+
+test scene-2 {dim bar: 10 pA on pixels 20 to 30, the 0.5 pA dark current elsewhere} {
+    scene dim
 } {5e-13 1.05e-11 1.05e-11 5e-13}
 
-test currents-2 {a uniform scene lights every pixel} {
-    set values [rowbench::currents uniform 25e-9 10e-9 50]
+test scene-3 {the bench settings are the specification's figures} {
+    set bright [dict get $rowbench::ranges bright]
+    set dim [dict get $rowbench::ranges dim]
+    list [dict get $bright lit] [dict get $bright unlit] [dict get $dim lit] \
+        [dict get $dim unlit] $rowbench::dark_current $rowbench::bar
+} {25e-9 10e-12 10e-12 0 0.5e-12 {20 30}}
+
+test scene-4 {a uniform scene lights every pixel} {
+    set values [rowbench::currents uniform 25e-9 10e-12 50]
     list [llength $values] [lsort -unique $values]
 } {50 2.50005e-8}
 
-test currents-3 {an unknown scene is an error} -body {
+test scene-5 {an unknown scene is an error} -body {
     rowbench::currents spots 1 0 50
 } -returnCodes error -match glob -result {*unknown scene*}
+
+test pixel-path-1 {pixels 1 to 48 sit in slices of eight} {
+    list [rowbench::pixel_path xrow 1] [rowbench::pixel_path xrow 8] \
+        [rowbench::pixel_path xrow 9] [rowbench::pixel_path xrow 30] \
+        [rowbench::pixel_path xtop.xrow 48]
+} {xrow.xs1.xp1 xrow.xs1.xp8 xrow.xs2.xp1 xrow.xs4.xp6 xtop.xrow.xs6.xp8}
+
+test pixel-path-2 {pixels 49 and 50 stand alone} {
+    list [rowbench::pixel_path xrow 49] [rowbench::pixel_path xrow 50]
+} {xrow.xp49 xrow.xp50}
+
+test pixel-path-3 {a pixel outside the row is an error} -body {
+    rowbench::pixel_path xrow 51
+} -returnCodes error -match glob -result {*outside 1 to 50*}
+
+# Search rule: first quiet code plus one, at most 15
+test trim-rule-1 {the first quiet code plus one is stored} {
+    rowbench::trim_rule {5 3 0}
+} {code 3 quiet 2 failed 0}
+
+test trim-rule-2 {a row quiet at code 0 stores 1} {
+    rowbench::trim_rule {0}
+} {code 1 quiet 0 failed 0}
+
+test trim-rule-3 {quiet first at 14 stores 15} {
+    dict get [rowbench::trim_rule [list {*}[lrepeat 14 2] 0]] code
+} 15
+
+test trim-rule-4 {quiet first at 15 saturates at 15} {
+    rowbench::trim_rule [list {*}[lrepeat 15 1] 0]
+} {code 15 quiet 15 failed 0}
+
+test trim-rule-5 {no quiet code up to 15 fails and stores 15} {
+    rowbench::trim_rule [lrepeat 16 1]
+} {code 15 quiet {} failed 1}
+
+test trim-rule-6 {a search that stops while pixels fire is an error} -body {
+    rowbench::trim_rule {5 3}
+} -returnCodes error -match glob -result {*stopped at code 1*}
+
+test trim-rule-7 {a search that goes on after a quiet code is an error} -body {
+    rowbench::trim_rule {5 0 0}
+} -returnCodes error -match glob -result {*went on after quiet code 1*}
+
+test trim-rule-8 {a garbled count is an error} -body {
+    rowbench::trim_rule {5 x 0}
+} -returnCodes error -match glob -result {*not a count*}
+
+test trim-rule-9 {no count is an error} -body {
+    rowbench::trim_rule {}
+} -returnCodes error -match glob -result {*no fire counts*}
+
+test trim-rule-10 {more than sixteen codes is an error} -body {
+    rowbench::trim_rule [lrepeat 17 1]
+} -returnCodes error -match glob -result {*17 fire counts*}
+
+test trim-rule-11 {a code without a DC operating point is not quiet} {
+    rowbench::trim_rule {unsolved 0}
+} {code 2 quiet 1 failed 0}
+
+test trim-rule-12 {unsolved up to 15 fails} {
+    dict get [rowbench::trim_rule [lrepeat 16 unsolved]] failed
+} 1
+
+# Search logs: O1 below half the supply fires
+proc search_log {codes args} {
+    set text ""
+    foreach {code firing} $codes {
+        set levels {}
+        for {set pixel 1} {$pixel <= 50} {incr pixel} {
+            lappend levels [expr {$pixel in $firing ? 0.3 : 1.79}]
+        }
+        set lines {}
+        for {set bit 0} {$bit < 4} {incr bit} {
+            lappend lines [expr {($code >> $bit) & 1 ? 1.8 : 0}]
+        }
+        append text "trim_lines_$code = [join $lines]\no1_code_$code = [join $levels]\n"
+    }
+    return [string map $args $text]
+}
+
+test search-counts-1 {firing pixels are counted per code} {
+    rowbench::search_counts [search_log {0 {20 30 31} 1 {30} 2 {}}] 1.8
+} {3 1 0}
+
+test search-counts-2 {a level just under half the supply fires, just over does not} {
+    rowbench::search_counts [search_log {0 {}} "o1_code_0 = 1.79 1.79" "o1_code_0 = 0.89 0.91"] 1.8
+} {1}
+
+test search-counts-3 {TRIM lines that show another code are an error} -body {
+    rowbench::search_counts [search_log {0 {20} 1 {}} "trim_lines_1 = 1.8 0" "trim_lines_1 = 0 1.8"] 1.8
+} -returnCodes error -match glob -result {*show code 2 during the search at code 1*}
+
+test search-counts-4 {a log without an operating point is an error} -body {
+    rowbench::search_counts "Note: Simulation executed\n" 1.8
+} -returnCodes error -match glob -result {*no operating point*}
+
+test search-counts-5 {a garbled level is an error} -body {
+    rowbench::search_counts [search_log {0 {20}} "o1_code_0 = 1.79" "o1_code_0 = x.79"] 1.8
+} -returnCodes error -match glob -result {*not a number*}
+
+test search-counts-6 {a truncated line is an error} -body {
+    set log [search_log {0 {20}}]
+    rowbench::search_counts [string range $log 0 end-40] 1.8
+} -returnCodes error -match glob -result {*values, expected 50*}
+
+test search-counts-7 {the search case reads as a whole} {
+    rowbench::trim_rule [rowbench::search_counts [slurp_case search_dim.txt] 1.8]
+} {code 2 quiet 1 failed 0}
+
+test search-counts-8 {a code solved by the transient fallback is unsolved, in either place} {
+    set fallback "Note: Transient op started\nNote: Transient op finished successfully\n"
+    set log [search_log {0 {20 21} 1 {} 2 {}}]
+    set first [string map [list trim_lines_0 "${fallback}trim_lines_0"] [search_log {0 {20 21} 1 {}}]]
+    set second [string map [list trim_lines_1 "${fallback}trim_lines_1"] [search_log {0 {20 21} 1 {}}]]
+    list [rowbench::search_counts $first 1.8] [rowbench::search_counts $second 1.8]
+} {{unsolved 0} {2 unsolved}}
+
+test fallbacks-1 {transient fallbacks are counted} {
+    list [rowbench::fallbacks "Note: Transient op started\nx\nNote: Transient op started\n"] \
+        [rowbench::fallbacks "Note: Dynamic gmin stepping completed\n"]
+} {2 0}
+
+test search-lines-1 {each code sets its bits on the sources, then stops once quiet} -body {
+    set lines [rowbench::search_lines xrow {va vb vc vd} {ta tb tc td} 1.8]
+    set start [lsearch -exact $lines "alter va dc = 1.8"]
+    list [lrange $lines $start [expr {$start + 3}]] [lindex $lines 0] \
+        [llength [lsearch -all -exact $lines op]] [lsearch -inline -glob $lines {let fired = *}]
+} -match glob -result {{{alter va dc = 1.8} {alter vb dc = 0} {alter vc dc = 0} {alter vd dc = 0}} {set quiet = 0} 16 {let fired = (o1_1 lt 0.9)+(o1_2 lt 0.9)+*+(o1_50 lt 0.9)}}
+
+# Lambda: an ideal chain with g_lat = lambda^2 g_vert, lit on 20 to 30
+proc chain {lambda lit unlit} {
+    set count 50
+    set lateral [expr {$lambda * $lambda}]
+    set diagonal {}
+    set right {}
+    for {set k 1} {$k <= $count} {incr k} {
+        set neighbours [expr {$k == 1 || $k == $count ? 1 : 2}]
+        lappend diagonal [expr {1.0 + $neighbours * $lateral}]
+        lappend right [expr {$k >= 20 && $k <= 30 ? $lit : $unlit}]
+    }
+
+    # Solve the tridiagonal system by elimination
+    set off [expr {-$lateral}]
+    for {set k 1} {$k < $count} {incr k} {
+        set factor [expr {$off / [lindex $diagonal [expr {$k - 1}]]}]
+        lset diagonal $k [expr {[lindex $diagonal $k] - $factor * $off}]
+        lset right $k [expr {[lindex $right $k] - $factor * [lindex $right [expr {$k - 1}]]}]
+    }
+    set voltage [lrepeat $count 0.0]
+    lset voltage end [expr {[lindex $right end] / [lindex $diagonal end]}]
+    for {set k [expr {$count - 2}]} {$k >= 0} {incr k -1} {
+        lset voltage $k [expr {([lindex $right $k] - $off * [lindex $voltage [expr {$k + 1}]]) \
+            / [lindex $diagonal $k]}]
+    }
+
+    # Injected and vertical currents of each pixel
+    set result {}
+    for {set k 1} {$k <= $count} {incr k} {
+        set inject [expr {$k >= 20 && $k <= 30 ? $lit : $unlit}]
+        lappend result $inject [lindex $voltage [expr {$k - 1}]]
+    }
+    return $result
+}
+
+proc lambda_log {lambda} {
+    set profile [chain $lambda 12.5e-9 5.25e-12]
+    set values {}
+    foreach pixel {20 21 29 30} {
+        set index [expr {2 * ($pixel - 1)}]
+        lappend values {*}[lrange $profile $index [expr {$index + 1}]]
+    }
+    return "lambda_currents = [join $values]\n"
+}
+
+test lambda-1 {the ratio of a lambda-1 chain gives 1} {
+    format %.6f [rowbench::lambda 1.0 [expr {(3 - sqrt(5)) / 2}]]
+} 1.000000
+
+test lambda-2 {a chain of lambda 1 reads 1 at both boundaries} {
+    lassign [rowbench::lambda_figures [lambda_log 1.0]] left right
+    list [near $left 1.0 0.005] [near $right 1.0 0.005]
+} {1 1}
+
+test lambda-3 {chains of lambda 0.5 and 2 read their own value} {
+    lassign [rowbench::lambda_figures [lambda_log 0.5]] half
+    lassign [rowbench::lambda_figures [lambda_log 2.0]] double
+    list [near $half 0.5 0.005] [near $double 2.0 0.03]
+} {1 1}
+
+test lambda-4 {a ratio of one or more is an error} -body {
+    rowbench::lambda 1.0 1.2
+} -returnCodes error -match glob -result {*outside 0 to 1*}
+
+test lambda-5 {currents of opposite sign are an error} -body {
+    rowbench::lambda 1.0 -0.3
+} -returnCodes error -match glob -result {*outside 0 to 1*}
+
+test lambda-6 {a log without the currents is an error} -body {
+    rowbench::lambda_figures "No. of Data Rows : 1\n"
+} -returnCodes error -match glob -result {*printed no lambda_currents*}
+
+test lambda-7 {a garbled current is an error} -body {
+    rowbench::lambda_figures [string map {e- x-} [lambda_log 1.0]]
+} -returnCodes error -match glob -result {*not a number*}
+
+# Draw check across the runs of one bench
+test same-draw-1 {equal shifts pass and are returned} {
+    rowbench::same_draw [list a "draw_delvto = 1e-3 -2e-4 5e-4\n" b "x\ndraw_delvto = 1e-3 -2e-4 5e-4\n"]
+} {1e-3 -2e-4 5e-4}
+
+test same-draw-2 {a run with another draw is an error} -body {
+    rowbench::same_draw [list a "draw_delvto = 1e-3 -2e-4 5e-4\n" b "draw_delvto = 1e-3 -2e-4 6e-4\n"]
+} -returnCodes error -match glob -result {*runs a and b drew different samples*}
+
+test same-draw-3 {a run that printed no shift is an error} -body {
+    rowbench::same_draw [list a "draw_delvto = 1e-3 -2e-4 5e-4\n" b ""]
+} -returnCodes error -match glob -result {*printed no draw_delvto*}
+
+# CPU time from the shell's times
+test cpu-1 {children's user and system time are added} {
+    format %.3f [rowbench::cpu_seconds "0m0.000000s 0m0.000000s\n1m0.530000s 0m1.520000s\n"]
+} 62.050
+
+test cpu-2 {a garbled time is an error} -body {
+    rowbench::cpu_seconds "0m0.00s 0m0.00s\n1m0.5s 1.5\n"
+} -returnCodes error -match glob -result {*garbled time*}
+
+test cpu-3 {an empty file is an error} -body {
+    rowbench::cpu_seconds ""
+} -returnCodes error -match glob -result {*0 lines*}
 
 test retarget-1 {temperature and supply are replaced} {
     rowbench::retarget ".temp 10\n.param vdd=1.62\n.param vddh=3.135\n" 37 1.8

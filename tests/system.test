@@ -6,7 +6,9 @@ source [file join [file dirname [file normalize [info script]]] .. scripts syste
 
 proc parts {args} {
     set parts [dict create bright_cal_done 1 bright_cal_fail 0 dim_cal_done 1 dim_cal_fail 0 \
+        bright_code 2 bright_op_code 2 bright_op_failed 0 dim_code 1 dim_op_code 1 dim_op_failed 0 \
         bright_boundary_error_px 0 bright_false_px 0 dim_boundary_error_px 1 dim_false_px 0 \
+        bright_p_offset_mv 0.2 dim_p_offset_mv 0.9 \
         anodic_nc 270 cathodic_nc 268 imbalance_pct 0.7]
     return [dict merge $parts $args]
 }
@@ -47,5 +49,88 @@ test charges-2 {excess second-phase charge counts as imbalance too} {
 test failures-6 {a missing part is an error} -body {
     system::failures [dict remove [parts] anodic_nc]
 } -returnCodes error -match glob -result {*anodic_nc*}
+
+test failures-7 {codes that differ between the two searches fail, either way round} {
+    list [system::failures [parts bright_op_code 3]] [system::failures [parts dim_code 2]]
+} {bright_codes_differ dim_codes_differ}
+
+test failures-8 {a failed operating-point search fails} {
+    system::failures [parts dim_op_failed 1]
+} dim_op_trim
+
+test failures-9 {a bar whose P is more than 1 mV off its DC level fails} {
+    list [system::failures [parts dim_p_offset_mv 1.0]] [system::failures [parts bright_p_offset_mv 1.1]]
+} {{} bright_not_still}
+
+# Logic wrapper with the logic replaced by static gates
+set ctrl [rowbench::slurp [file join $rowbench::root spice ctrl.spice]]
+
+proc transistors {text} {
+    regexp -all -inline -line {^x\S+ .*$} $text
+}
+
+test ctrl-1 {the static wrapper keeps every kit cell in its place} {
+    set logic [system::ctrl_text $ctrl /root 0]
+    set static [system::ctrl_text $ctrl /root 1]
+    list [expr {[transistors $logic] eq [transistors $static]}] [llength [transistors $static]]
+} {1 84}
+
+test ctrl-2 {the static wrapper has no co-simulated logic and passes TRIM_IN} {
+    set static [system::ctrl_text $ctrl /root 1]
+    list [regexp -line {^alogic } $static] [regexp {d_cosim} $static] \
+        [regexp -line {^apass_trim2 d_trim_in2_b d_trim2 static_inverter$} $static] \
+        [regexp -line {^ahold_short d_short static_high$} $static]
+} {0 0 1 1}
+
+test ctrl-3 {the logic wrapper takes the digital clock and the root} {
+    set logic [system::ctrl_text $ctrl /root 0]
+    list [regexp {alogic \[ CLK d_rst_n_b} $logic] [regexp {%vd\(CLK} $logic] \
+        [regexp {/root/build/logic/ctrl_cosim.vvp} $logic]
+} {1 0 1}
+
+test ctrl-4 {a wrapper without its logic instance is an error} -body {
+    regsub {\nalogic [^\n]*} $ctrl {} broken
+    system::ctrl_text $broken /root 1
+} -returnCodes error -match glob -result {*0 logic instances*}
+
+# Settling of B after the stored code is loaded
+set cases [file join [file dirname [file normalize [info script]]] cases]
+
+test settle-1 {the latest column to settle sets the time} {
+    system::settle_time [file join $cases settle_b.txt] 0.01 6e-3
+} 4e-3
+
+test settle-2 {the columns in the other order give the same time} {
+    system::settle_time [file join $cases settle_b_swapped.txt] 0.01 6e-3
+} 4e-3
+
+test settle-3 {a wider band settles earlier} {
+    system::settle_time [file join $cases settle_b.txt] 0.05 6e-3
+} 2e-3
+
+test settle-4 {rows after the window end are left out} {
+    system::settle_time [file join $cases settle_b.txt] 0.01 3e-3
+} 3e-3
+
+test offset-1 {the farthest column at the time is taken, in either order} {
+    list [format %.3f [system::offset_mv [file join $cases settle_b.txt] 2e-3 {0.72 0.70}]] \
+        [format %.3f [system::offset_mv [file join $cases settle_b_swapped.txt] 2e-3 {0.70 0.72}]]
+} {40.000 40.000}
+
+test offset-2 {levels that are met give no offset} {
+    format %.3f [system::offset_mv [file join $cases settle_b.txt] 6e-3 {0.72 0.70}]
+} 0.000
+
+test offset-3 {a level count that differs from the columns is an error} -body {
+    system::offset_mv [file join $cases settle_b.txt] 6e-3 {0.72}
+} -returnCodes error -match glob -result {*2 columns for 1 levels*}
+
+test settle-5 {a missing table is an error} -body {
+    system::settle_time [file join $cases no_such_table.txt] 0.01 6e-3
+} -returnCodes error -match glob -result {*no such file*}
+
+test settle-6 {a garbled table is an error} -body {
+    system::settle_time [file join $cases settle_b_garbled.txt] 0.01 6e-3
+} -returnCodes error -match glob -result {*not a number*}
 
 cleanupTests
