@@ -25,6 +25,7 @@ $(BUILD)/schematic/%.spice: xschem/%.sch
 JOBS ?= $(shell nproc)
 test: all
 	tclsh tests/all.tcl
+	$(MAKE) stim-short
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 	@status=0; \

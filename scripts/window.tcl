@@ -1,6 +1,7 @@
 # Threshold window of the row
 
 source [file join [file dirname [file normalize [info script]]] case.tcl]
+source [file join [file dirname [file normalize [info script]]] rowbench.tcl]
 
 namespace eval window {
     variable levels {
@@ -29,19 +30,6 @@ proc window::threshold {net smoothed} {
         error "smoothed current $smoothed is not positive"
     }
     return [expr {10.0 * $net / $smoothed}]
-}
-
-# Space constant from the deficits of the first two lit pixels
-#
-# The vertical current of a lit pixel falls short of its injection by a
-# deficit that decays by r a pixel into the lit side, and r + 1/r - 2 is
-# 1/lambda^2 for the discrete chain.
-proc window::lambda {edge_deficit next_deficit} {
-    if {$edge_deficit <= 0 || $next_deficit <= 0 || $next_deficit >= $edge_deficit} {
-        error "deficits $edge_deficit and $next_deficit do not decay"
-    }
-    set decay [expr {double($next_deficit) / $edge_deficit}]
-    return [expr {1.0 / sqrt($decay + 1.0 / $decay - 2.0)}]
 }
 
 # Bar deck with every B held at the trip
@@ -118,8 +106,8 @@ proc window::figures {currents} {
         lappend deficits [expr {$injected - $vertical}]
     }
     set result [dict create \
-        lambda [lambda [lindex $deficits 0] [lindex $deficits 1]] \
-        lambda_right [lambda [lindex $deficits 2] [lindex $deficits 3]]]
+        lambda [rowbench::lambda [lindex $deficits 0] [lindex $deficits 1]] \
+        lambda_right [rowbench::lambda [lindex $deficits 2] [lindex $deficits 3]]]
     foreach {name pixel} {dark 19 edge 20 second 21 third 22 fourth 23 centre 25} {
         lassign [dict get $currents $pixel] injected - smoothed net
         dict set result ${name}_ratio [expr {$injected / $smoothed}]

@@ -25,24 +25,6 @@ test threshold-3 {a smoothed current of zero is an error} -body {
     window::threshold 1e-12 0
 } -returnCodes error -match glob -result {*not positive*}
 
-test lambda-1 {the decay of a chain with lambda 1} {
-    format %.4f [window::lambda 1.0 [expr {(3.0 - sqrt(5.0)) / 2.0}]]
-} 1.0000
-
-test lambda-2 {a slower decay is a longer reach} {
-    set short [window::lambda 1.0 0.3]
-    set long [window::lambda 1.0 0.6]
-    list [format %.3f $short] [format %.3f $long]
-} {0.782 1.936}
-
-test lambda-3 {deficits that grow are an error} -body {
-    window::lambda 1.0 1.2
-} -returnCodes error -match glob -result {*do not decay*}
-
-test lambda-4 {a negative deficit is an error} -body {
-    window::lambda -1.0 0.3
-} -returnCodes error -match glob -result {*do not decay*}
-
 test currents-1 {every pixel is read} {
     dict size [window::currents [log_of 50]]
 } 50

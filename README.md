@@ -16,7 +16,7 @@ search under uniform light and stored per range.
              │ bipolar: I_iso against (1 + 0.1 TRIM) I_smt + I_floor, B      │               │
              │ clamped near the trip, starved inverter, hysteresis stage     │               │
              └──────▲ VF VG VA VB VFL VBL VBH ──────────▲ TRIM[3:0] ─────────┘               │
- IREF_PIX ──► vfgen (replicas of Mv and Ms, RANGE switch) │                                  │
+ IREF_PIX ──► vfgen (replicas of Mv and Ms, RANGE steers VF)                                │
  RANGE ───────────────────────────────────► ctrl (SystemVerilog): search, trim store, pairs ◄┘
  CLK RST_N CAL STIM TRIM_IN TRIM_LOAD ────►      │ EN SIGN UNSIGN SHORT, latched CODE
  CODE[4:0] ──────────────────────────────►       ▼ level shifters (VDD to VDDH)
@@ -81,29 +81,40 @@ run the whole sign-off. CI runs exactly this.
 
     make test
 
-The design-review cases run one pixel (or a short row) at the three corners:
+The design-review cases run one pixel (or a short row) at the three corners.
+`pixel_window` prints lambda and the threshold codes of the bright and dim
+bars (doc/threshold_window.rst):
 
-    make pixel_mirror pixel_trip pixel_leak
+    make pixel_mirror pixel_trip pixel_leak pixel_ratio pixel_window
 
-The row benches trim under uniform light at 37 C and 1.8 V on the corner's
-process and mismatch draw, then load the stored code through TRIM_LOAD and
-start the bar from its operating point at the corner's temperature and
-supply, because the chip keeps one code per range. The clock reaches the
-co-simulated logic as a digital source in those benches, since an analog
-clock made a row run five times slower and CLK drives only the logic.
+The row benches find the stored code the way the logic does, but on
+operating points: under uniform light at 37 C and 1.8 V on the corner's
+process and mismatch draw, they take an operating point at code 0, 1, 2 and
+so on until no pixel's starved inverter has switched, and store that code
+plus one. The scene then starts from its operating point at that code, at the
+corner's temperature and supply, with TRIM driven through kit buffers. At the
+typical corner they search again at 10 C and 45 C and print those codes
+beside the stored one. The logic's own search runs in the whole-IP bench,
+which compares its code with the operating-point search on the same row.
+
+The slice and the bias generator are drawn in Magic (doc/layout.rst). This
+draws both and runs DRC, LVS and the extraction:
+
+    make layout layout-check
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf cells: pixel, vfgen, stim_dac, hbridge, lvlshift |
+| layout/ | Magic Tcl drawing slice8 and vfgen |
 | spice/ | levels above: slice8, row50, stimulator, akeril, and the logic wrappers |
 | rtl/ | the controller `akeril_ctrl` |
 | benches/ | ngspice decks, the Icarus benches in benches/logic, review cases in benches/cases |
 | scripts/ | measurements and bench runners (Tcl) |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| signoff/ | the configurations of the whole IP (models) and the drawn slice (analog), the locked limits and the pending list |
 | tests/ | tcltest suites, test inputs in tests/cases, planted faults in tests/faults |
-| doc/ | design review and design failures |
+| doc/ | design review, design failures, threshold window, layout |
 
 ## References
 
