@@ -53,12 +53,15 @@ Second review of the plan
 ======  ==========================================================  ========  =================================================  ==========================================
 Case    Failing case                                                Severity  Fix                                                Test or run that covers it
 ======  ==========================================================  ========  =================================================  ==========================================
-S1      SHORT cannot discharge the electrode if the legs turn off    high      An nfet from the sink to VSS, on during SHORT      stim_short starts SHORT with the capacitor
-        before the high side: E1, E2 and the sink all float near               only, and SHORT gated until both phases are off.   charged and both terminals near VDDH and
-        VDDH.                                                                                                                     leaves 2.5 mV after 5 ms (tt, ss_cold,
-                                                                                                                                  ff_hot). Without the nfet the off legs'
-                                                                                                                                  leakage still pulled the sink down in
-                                                                                                                                  simulation (87 mV at 2 ms against 42 mV).
+S1      SHORT cannot discharge the electrode if the legs turn off    high      An nfet from the sink to VSS, on during SHORT      ``make stim-short``, run by ``make test``,
+        before the high side: E1, E2 and the sink all float near               only, and SHORT gated until both phases are off.   starts SHORT with the capacitor charged and
+        VDDH.                                                                                                                     both terminals near VDDH, and fails above
+                                                                                                                                  4 mV left after 5 ms. It leaves 2.51 mV
+                                                                                                                                  (tt), 2.51 mV (ss_cold) and 2.48 mV
+                                                                                                                                  (ff_hot). Without the nfet it leaves 5.9 mV
+                                                                                                                                  at tt and 270 mV at ss_cold, and 3.0 mV at
+                                                                                                                                  ff_hot, where leakage still pulls the sink
+                                                                                                                                  down.
 S2      Charge imbalance is signed with only a maximum, so an        high      imbalance_pct and residual_mv are absolute.        tests/stim.test checks both signs.
         excess second phase passes.
 S3      Rows search the trim at each corner, while the chip keeps    medium    Row benches search at 37 C and 1.8 V on the        row benches. A search at 10 C and at 45 C
@@ -133,3 +136,39 @@ L4      Co-simulated searches with 50 mismatched pixels outlasted   high      Op
 L5      pixel_trip read 9.5/3.5 ms in one document and 5.7/7.0 ms   low       One run, named, in both.                           ``make pixel_trip``.
         in the other.
 ======  ==========================================================  ========  =================================================  ==========================================
+
+Review of the corner repairs
+----------------------------
+
+The changed bias generator, the pixel's wire loads, the row and whole-IP
+benches, the quiescent deck and the layouts were read by a reviewer who had
+no part in them. It worked by reading and by three operating points of the
+failing dim draw, and reported the cases below. The layout scripts, the
+slice bench and the tests were not read.
+
+======  ==========================================================  ========  =================================================  ==========================================
+Case    Failing case                                                Severity  Fix                                                Test or run that covers it
+======  ==========================================================  ========  =================================================  ==========================================
+V1      row_dim, tt, draw 1, stored code 2: pixel 20 stays quiet.   high      Not yet repaired. Planned: two trim switches in    row_dim and row_noise at tt, draw 1 (kept
+        Its off trim switches Mx2 and Mx3 draw 151 and 136 mV                 series for each copy, so that an off stack leaks   as listed misses in signoff/pending).
+        below their nominal threshold and leak 0.75 pA into N2,               orders of magnitude less, then the window again.
+        20% of its I_smt, two codes. B sits at 0.57 V.
+V2      The dim edge at ff_hot clears code 2 by only 0.13 code,     medium    The same repair, which removes most of the 45 C    A mismatch run of the threshold window at
+        within one sigma of the ratio offset budget.                          pull on B; then one code of edge margin at every   ff_hot.
+                                                                              corner.
+V3      The failure note on the dim misses blamed the pattern       medium    Note rewritten with the leakage figures.           doc/failures.rst.
+        run's dynamics; the miss stays with the scene started
+        from its operating point at the stored code.
+V4      The lambda that the row benches print moves with the        low       The nominal lambda comes from ``make               ``make pixel_window``.
+        mismatch of the second lit pixel (1.09 and 1.70 at the                pixel_window``; the row benches' figure is a
+        two boundaries of one draw).                                          per-draw reading, not a design figure.
+V5      The whole-IP bench's dim window (14-16 ms) comes from tt    low       Not yet repaired: a part fails when B has not      The dim_b_settle_ms figure that the bench
+        and no part fails when B settles later.                               settled by the window's start.                     prints at each corner.
+======  ==========================================================  ========  =================================================  ==========================================
+
+The reviewer found sound: the current steering of the bias generator (A
+carries 14 nA in both ranges, the off switches see no positive Vgs), the
+lambda formula, the trim rule and its per-code counts, the scene currents of
+both ranges, O1 as the fire criterion at an operating point, the logic's
+dim search against the slower B, the charge arithmetic of the whole-IP
+bench, the quiescent deck's signs and window, and the noise source.

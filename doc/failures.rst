@@ -149,29 +149,64 @@ not move when RANGE changes. The same bar now reads 1.36, 1.12 and 1.05 in
 the bright range and 1.43, 1.16 and 1.07 in the dim range at tt (``make
 pixel_window``), close to an ideal chain with lambda 1.
 
-Open: right boundary missed in some dim draws
----------------------------------------------
+Dim boundary missed after a load of the stored code
+---------------------------------------------------
 
-In the whole sign-off run, draw 2 at tt and at ff_hot and draw 1 at ff_hot
-flag pixel 20 but neither 29 nor 30 in the dim range, while the stored codes
-(1 or 2) are the usual ones. An operating point of draw 2 at tt with code 2
-forced on the TRIM lines shows pixel 30 firing (B at 0.97 V, its inverter
-output at 0.30 V, 0.87 pA more from Mp2 than the pull-down takes). The miss
-therefore lies in the dynamics of the pattern run (reset to code 15, then
-the load of the stored code), not in a static offset. A likely cause, not yet
-confirmed by a run: the diode under Mi2 holds the inverter's low output near
-0.3 V, close to the lower threshold of the hysteresis stage. Where mismatch
-moves that threshold below 0.3 V, the stage has two stable states with B
-high, so a pixel that starts quiet in a transient cannot switch, while the
-operating point may land on either state. The row stays listed.
+With the co-simulated search, row_dim at tt stored code 2 in draw 2 and
+missed boundary B2 (error 10). A rerun of that draw's pattern deck showed
+pixel 30 firing at the operating point, taken with TRIM at 0 (B at 0.970 V,
+O1 at 0.308 V). Reset then set the code to 15, B fell to the lower clamp
+(0.45 V by 0.4 ms), and code 2 reached the TRIM lines at 0.45 ms. B then
+climbed only a few tens of mV a millisecond (0.599 V at 3 ms, 0.725 V at
+10 ms), still below the trip of about 0.75 V, so EDGE30 stayed low through
+the 8-10 ms window. The hysteresis stage was not the cause. On the same
+draw it switches when O1 falls through 0.816 V, and O1's low level is
+0.30 V.
 
-Open: bright row runs that outlast their time
----------------------------------------------
+Fix: the row benches start the scene from its operating point at the
+stored code, so a scene that has stood still holds every B where that code
+puts it. Draw 2 then flags pixels 20 and 30 from the start (error 0). The
+whole-IP bench, whose logic holds code 15 through reset, opens its dim
+window only after B has settled (11.6 ms at tt).
 
-A bright trim search with mismatch costs 700 to 2000 time points at every
-code change, because 20 to 30 of the 50 pixels switch at slightly different
-times, each with its own fast edges. Two of nine runs finished in about 20
-minutes; the other seven were still searching after 40 minutes. A 4 ms run of
-one of them showed no pixel toggling more than three times, so the time goes
-to ordinary switching, not to chatter. The benches already use a digital
-clock, reltol 3e-3 and save only the vectors they read.
+Open: dim edge hidden by trim-switch leakage
+--------------------------------------------
+
+In row_dim at tt, draw 1, the stored code is 2 and pixel 20 stays quiet, so
+boundary B1 is missed (error 10), while pixel 30 fires. The scene starts
+from its operating point at the stored code, so the pattern run's start is
+not the cause. An operating point of that draw's scene deck, read device by
+device, shows the cause. Pixel 20's off trim switches Mx2 and Mx3 sit 151
+and 136 mV below their nominal threshold in this draw, and the four off
+switches leak 0.75 pA from N2 into the copies. That is 20% of the pixel's
+I_smt (3.76 pA), two codes, so B settles at 0.57 V against a pull-up of
+5.5 pA and the inverter stays high. The same deck without mismatch fires
+pixel 20. The hysteresis stage is not at fault: its lower threshold lies
+at 0.67 V (ss_cold) to 0.85 V (ff_hot), well above the 0.28-0.33 V low
+level of the starved inverter at the three corners.
+
+The minimum-size switches leak even without mismatch. At ff_hot they pull
+about 0.4 pA from B's mirror side, which lowers every dim threshold code by
+about one (doc/threshold_window.rst). Two other switches were tried in the
+window deck (every B held at the trip, no mismatch). A thick-oxide switch of
+W 0.42 um and L 0.5 um leaked more, not less (0.9 pA from one copy at tt),
+and a thin one 1 um long lowered the dim edge at ff_hot from code 2.1 to
+code 0.6.
+
+Planned fix, not yet made: two switches in series for each copy, so that the
+node between them rises and the upper switch sees a negative Vgs when off.
+The row stays listed until that change and its window are measured.
+
+Bright row runs that outlasted their time
+-----------------------------------------
+
+A bright trim search in co-simulation with mismatch cost 700 to 2000 time
+points at every code change, because 20 to 30 of the 50 pixels switched at
+slightly different times. Seven of nine bright runs were still searching
+after 40 minutes.
+
+Fix: the row benches find the stored code from operating points, one for
+each code, with each pixel judged by its starved inverter's output against
+half the supply, and run only the scene as a transient. The logic's own
+search runs in the whole-IP bench alone, at nominal mismatch, where every
+pixel switches at once.

@@ -257,26 +257,6 @@ proc slice_step::search_counts {log supply} {
     return $counts
 }
 
-# CPU seconds of the children from the output of the shell's times
-proc slice_step::cpu_seconds {text} {
-    set lines [split [string trim $text] \n]
-    if {[llength $lines] != 2} {
-        error "times printed [llength $lines] lines, expected 2"
-    }
-    set total 0.0
-    set fields [regexp -all -inline {\S+} [lindex $lines 1]]
-    if {[llength $fields] != 2} {
-        error "times printed no user and system time: [lindex $lines 1]"
-    }
-    foreach field $fields {
-        if {![regexp {^([0-9]+)m([0-9]+(\.[0-9]*)?)s$} $field -> minutes seconds]} {
-            error "times printed a garbled time: $field"
-        }
-        set total [expr {$total + 60 * $minutes + $seconds}]
-    }
-    return $total
-}
-
 # Run one deck and return its log
 proc slice_step::simulate {name text} {
     variable cpu
@@ -293,7 +273,7 @@ proc slice_step::simulate {name text} {
     if {[regexp -line {^.*(Error|error:|failed!|Timestep too small|singular).*$} $log line]} {
         error "ngspice reported a problem in $name: $line"
     }
-    dict set cpu $name [cpu_seconds [rowbench::slurp [file join $dir $name.times]]]
+    dict set cpu $name [rowbench::cpu_seconds [rowbench::slurp [file join $dir $name.times]]]
     return $log
 }
 

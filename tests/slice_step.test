@@ -209,11 +209,11 @@ test retarget-2 {a header without .temp fails} -body {
 } -returnCodes error -match glob -result {*no single .temp*}
 
 test cpu-1 {children's user and system time} {
-    slice_step::cpu_seconds "0m0.010s 0m0.002s\n1m2.500s 0m0.500s\n"
+    rowbench::cpu_seconds "0m0.010s 0m0.002s\n1m2.500s 0m0.500s\n"
 } 63.0
 
 test cpu-2 {a garbled time fails} -body {
-    slice_step::cpu_seconds "0m0.010s 0m0.002s\n1m2.5 0m0.500s\n"
+    rowbench::cpu_seconds "0m0.010s 0m0.002s\n1m2.5 0m0.500s\n"
 } -returnCodes error -match glob -result {*garbled time*}
 
 cleanupTests

@@ -25,42 +25,61 @@ search under uniform light and stored per range.
 
 ## Results
 
-Every figure below comes from a schematic simulation in ngspice with the
-kit's models; nothing is drawn or extracted yet. The run that made each
-figure is named beside it. Rows still open are listed with their best figure
-in `signoff/pending`, which CI prints.
-
-All figures in this table come from one whole sign-off run
-(`signoff run -j 8 signoff/akeril.toml`, 2026-12-20) on the schematic, except
-where a line names a design-review case (`make pixel_mirror pixel_trip
-pixel_leak`, also schematic).
+The figures below come from one run of `.ci/run` on a fresh clone
+(2026-12-21), which builds everything and runs `signoff run -j 8` on both
+configurations. Rows of `signoff/akeril.toml` run on the schematic, with the
+pixel's and the bias generator's wire loads taken from their extracted
+layouts. The row slice_edge of `signoff/slice8.toml` runs on the extracted
+slice and bias generator. Design-review cases name their own make target.
+Rows still open are listed with their best figure in `signoff/pending`,
+which CI prints.
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
-| function_typical | 0 failed parts at tt | 0: both ranges trimmed (code 1 each), edges on pixels 20-21 and 29-30 in both ranges, pair of 268.9 / 269.3 nC | met |
-| function_corners | 0 at every corner | 0 at tt, ss_cold and ff_hot; pulse charge 274.2 nC (ss_cold) and 266.8 nC (ff_hot) | met |
-| bright_boundary, bright_false | 1 px, 0 px, 3 draws a corner | 0 px and no false pixel in the 2 runs that finished; 7 of 9 runs exceed 30 minutes | open |
-| dim_boundary | 1 px, 3 draws a corner | 0 in 6 of 9 runs; boundary B2 missed (error 10) in draw 2 at tt and ff_hot and draw 1 at ff_hot | open |
+| function_typical, function_corners | 0 failed parts | 0 at tt, ss_cold and ff_hot: both ranges trimmed, the logic's code equal to the operating-point search's, no false pixel, pair of 268.9 / 269.3 nC at tt | met |
+| bright_boundary, bright_false | 1 px, 0 px, 3 draws a corner | 0 px and no false pixel in all 9 runs, stored code 2 in each | met |
+| dim_boundary | 1 px, 3 draws a corner | 0 in 6 of 9 runs; a boundary missed at tt draw 1 and ff_hot draws 1 and 3 (doc/failures.rst) | open |
 | dim_false | 0 px | 0 in all 9 runs | met |
-| noise_false, noise_missed | 2 px, 0, tt | no false pixel in either draw; draw 2 misses B2 | open (missed) |
-| anodic, cathodic | 1.71 to 1.89 mA | 1.791-1.798 (tt), 1.827-1.834 (ss_cold), 1.778-1.784 mA (ff_hot) | met |
-| charge_imbalance | 1% | 0.236% (tt), 0.243% (ss_cold, ff_hot) | met |
-| dac_dnl, dac_inl | 0.5 LSB, 1 LSB, 30 draws | DNL 0.013 to 0.133 LSB, INL 0.062 to 0.140 LSB | met |
-| quiescent_power | 20 uW at tt | not measured yet: its one run in the whole sign-off was stopped when the machine ran out of memory while a second sign-off overlapped it; its operating point drew 3.4 uA from VDD | not yet measured |
-| electrode_residual (stretch) | 50 mV at 45 C | below 1e-12 mV; 0.45 nC left after the tenth pair before SHORT | met |
+| noise_false | 2 px, tt, 2 draws | 0 | met |
+| noise_missed | 0, tt, 2 draws | 1 in draw 1 (the row_dim miss), 0 in draw 2 | open |
+| anodic, cathodic | 1.71 to 1.89 mA | 1.778 to 1.834 mA over both phases and three corners | met |
+| charge_imbalance | 1% | 0.236% to 0.243% | met |
+| dac_dnl, dac_inl | 0.5 LSB, 1 LSB, 30 draws | DNL at most 0.133 LSB, INL at most 0.140 LSB | met |
+| quiescent_power | 20 uW at tt | 7.51 uW | met |
 | logic_bench, logic_reset | 0, 0 | 0 failed checks, 0 unknown outputs | met |
+| slice_edge (drawn slice) | 0 px, 3 draws a corner | 0 in all 9 runs, extracted slice and bias generator | met |
+| noise rows at every corner (stretch) | 2 px, 0 | no false pixel; boundary missed in tt draw 1 and ff_hot draw 1 | printed |
+| electrode_residual (stretch) | 50 mV at 45 C | below 1e-12 mV | met |
 | model_profile, logic flow rows | | not built | open |
+
+The threshold window of the bar without mismatch, from `make pixel_window`
+(schematic), is in doc/threshold_window.rst. Lambda there is 1.09 (bright)
+and 1.20 (dim) at tt.
 
 | Design-review case | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | pixel_mirror, worst gain error 0.25 pA to 12.5 nA | 0.61% | 0.34% | 3.4% (at 0.25 pA) |
-| pixel_trip, one dim step: trip / release | 9.5 / 3.5 ms | 7.9 / 7.2 ms | pixel does not fire |
+| pixel_trip, second lit dim pixel one code from its threshold: trip / release | 9.4 / 3.1 ms | 10.5 / 2.1 ms | pixel does not fire |
 | pixel_leak, Mp1 against the 0.5 pA bench current | -0.64% | -0.23% | -1.3% |
+| pixel_ratio, centre of a uniform row, bright / dim | 1.0018 / 1.0020 | 1.0025 / 1.0032 | 1.0044 / 1.0025 |
+| stim-short, electrode voltage 5 ms into SHORT | 2.51 mV | 2.51 mV | 2.48 mV |
 
-The whole sign-off took 76 minutes on 8 cores (268 CPU minutes), against an
-aim of 30, with seven bright runs stopped after 40 minutes. Most of
-the time goes to the trim searches of the row benches. The bright runs now
-stop at 30 minutes each.
+The sign-off of `signoff/akeril.toml` took 45 minutes of wall time on
+8 cores in that run, and the whole of `.ci/run` 52 minutes, against an aim
+of 30. That run ended in SIGNOFF PASS for the slice and in SIGNOFF FAIL for
+the whole IP only because the pending list still held the bright rows, which
+it met, and described the dim misses of the earlier benches. The list now
+holds what that run missed. The CPU minutes of one run of
+each long bench were:
+
+| Bench | CPU minutes a run |
+|---|---|
+| system | 27 (tt), 23 (ss_cold), 17 (ff_hot) |
+| row_bright | 11 to 14 at tt (with the 10 C and 45 C searches), 4.5 to 5.5 elsewhere |
+| row_dim | 8 to 9 at tt, 1.3 to 8 elsewhere |
+| row_noise | 3 to 8 |
+| quiescent | 4 |
+| slice_step (drawn slice) | 1.6 to 3.6 |
 
 ## Using it
 
