@@ -38,7 +38,7 @@ system: all
 	signoff sim signoff/akeril.toml system --corner tt
 
 # Design-review cases at the three corners, results in build/cases
-CASES := pixel_mirror pixel_trip pixel_leak pixel_ratio
+CASES := pixel_mirror pixel_trip pixel_leak pixel_ratio trim_leak
 cases: $(CASES)
 $(CASES): netlists
 	tclsh scripts/case.tcl $@

@@ -149,13 +149,14 @@ slice bench and the tests were not read.
 ======  ==========================================================  ========  =================================================  ==========================================
 Case    Failing case                                                Severity  Fix                                                Test or run that covers it
 ======  ==========================================================  ========  =================================================  ==========================================
-V1      row_dim, tt, draw 1, stored code 2: pixel 20 stays quiet.   high      Not yet repaired. Planned: two trim switches in    row_dim and row_noise at tt, draw 1 (kept
-        Its off trim switches Mx2 and Mx3 draw 151 and 136 mV                 series for each copy, so that an off stack leaks   as listed misses in signoff/pending).
-        below their nominal threshold and leak 0.75 pA into N2,               orders of magnitude less, then the window again.
-        20% of its I_smt, two codes. B sits at 0.57 V.
-V2      The dim edge at ff_hot clears code 2 by only 0.13 code,     medium    The same repair, which removes most of the 45 C    A mismatch run of the threshold window at
-        within one sigma of the ratio offset budget.                          pull on B; then one code of edge margin at every   ff_hot.
-                                                                              corner.
+V1      row_dim, tt, draw 1, stored code 2: pixel 20 stays quiet.   high      Each trim unit is steered between N2 and DUMP,     ``make trim_leak``; row_dim at tt and
+        Its off trim switches Mx2 and Mx3 draw 151 and 136 mV                 a node that a small cascode on S holds within      ff_hot, three draws each, and row_noise at
+        below their nominal threshold and leak 0.75 pA into N2,               60 mV of N2, so an off switch has its source       tt, two draws, all met.
+        20% of its I_smt, two codes. B sits at 0.57 V.                        above 0.1 V and a negative gate voltage. Off
+                                                                              units take 0.0024 pA at ff_hot. Four other
+                                                                              designs were tried (doc/failures.rst).
+V2      The dim edge at ff_hot clears code 2 by only 0.13 code,     medium    The same repair. The dim edge at ff_hot now        ``make pixel_window``; row_dim at ff_hot,
+        within one sigma of the ratio offset budget.                          lies at code 3.29, 1.29 above code 2.              three draws.
 V3      The failure note on the dim misses blamed the pattern       medium    Note rewritten with the leakage figures.           doc/failures.rst.
         run's dynamics; the miss stays with the scene started
         from its operating point at the stored code.
@@ -172,3 +173,37 @@ lambda formula, the trim rule and its per-code counts, the scene currents of
 both ranges, O1 as the fire criterion at an operating point, the logic's
 dim search against the slower B, the charge arithmetic of the whole-IP
 bench, the quiescent deck's signs and window, and the noise source.
+
+Review of the trim steering
+---------------------------
+
+The trim steering (Md0 to Md3, the local inverters and the dump cascode Mcd)
+was reviewed by a reviewer who had no part in it and saw the specification,
+the plan and the two pixel netlists. It ran its own one-pixel and 26-pixel
+decks at the three corners and reported the cases below.
+
+======  ==========================================================  ========  =================================================  ==========================================
+Case    Failing case                                                Severity  Fix                                                Test or run that covers it
+======  ==========================================================  ========  =================================================  ==========================================
+W1      pixel_trip at ss_cold: the second lit dim pixel trips       medium    None in the pixel. The search holds code 0 for     ``make pixel_trip``; listed as
+        11.7 ms after the code falls from 2 to 0, after the                   its 50 ms initial wait before the first settle,    case_pixel_trip_ss_cold.
+        11 ms of a settle and a watch (10.6 ms before). A dim                 and later codes only rise, so a search needs
+        search that starts at code 0 could read a pixel 1 to                  releases (4.0 ms at ss_cold), not trips from
+        1.6 codes above it as quiet.                                          below.
+W2      A pixel holds 45 transistors instead of 32, so a 26-pixel   low       None yet. Driving TRIM0_N to TRIM3_N once for the  CPU seconds that every row bench prints.
+        transient at tt took 81 s of CPU against 45 s.                        row would remove eight transistors a pixel.
+W3      The dumped units draw current at every code: 18.6 nA more   low       None needed. The row's quiescent power stays       quiescent_power.
+        per pixel at code 0 in the bright range (1.67 uW for the              within its limit.
+        row).
+W4      The failure note said that DUMP sits at N2. It lies 49 to   low       Notes and schematic comments corrected. The cure   doc/failures.rst, doc/threshold_window.rst.
+        62 mV below or above N2 at codes 0 to 14 and floats up to             comes from the off switch's source, which sits
+        0.41 V above it at code 15.                                           at 0.1 V or more.
+======  ==========================================================  ========  =================================================  ==========================================
+
+The reviewer found sound: threshold steps of 0.092 to 0.104 per code in the
+dim range at ff_hot and 0.0998 in the bright range, off switches at 1 to
+3 fA each, saturated units with 15 dumped in the bright range, charge into B
+of at most 2.6 fC at any code step with 0.3% of a step left at the watch,
+releases within 2.9 to 5.1 ms, and the S line's response to a dim light step
+(235.7 ms against 236.5 ms before). It did not use the kit's mismatch, the
+layout or the row benches, and did not drive TRIM from the kit's buffers.

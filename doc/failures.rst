@@ -169,33 +169,74 @@ puts it. Draw 2 then flags pixels 20 and 30 from the start (error 0). The
 whole-IP bench, whose logic holds code 15 through reset, opens its dim
 window only after B has settled (11.6 ms at tt).
 
-Open: dim edge hidden by trim-switch leakage
---------------------------------------------
+Dim edge hidden by trim-switch leakage
+--------------------------------------
 
-In row_dim at tt, draw 1, the stored code is 2 and pixel 20 stays quiet, so
-boundary B1 is missed (error 10), while pixel 30 fires. The scene starts
-from its operating point at the stored code, so the pattern run's start is
+In row_dim at tt, draw 1, the stored code was 2 and pixel 20 stayed quiet,
+so boundary B1 was missed (error 10), while pixel 30 fired. The scene starts
+from its operating point at the stored code, so the pattern run's start was
 not the cause. An operating point of that draw's scene deck, read device by
-device, shows the cause. Pixel 20's off trim switches Mx2 and Mx3 sit 151
+device, showed the cause. Pixel 20's off trim switches Mx2 and Mx3 sat 151
 and 136 mV below their nominal threshold in this draw, and the four off
-switches leak 0.75 pA from N2 into the copies. That is 20% of the pixel's
-I_smt (3.76 pA), two codes, so B settles at 0.57 V against a pull-up of
-5.5 pA and the inverter stays high. The same deck without mismatch fires
-pixel 20. The hysteresis stage is not at fault: its lower threshold lies
+switches leaked 0.75 pA from N2 into the copies. That is 20% of the pixel's
+I_smt (3.76 pA), two codes, so B settled at 0.57 V against a pull-up of
+5.5 pA and the inverter stayed high. The same deck without mismatch fired
+pixel 20. The hysteresis stage was not at fault: its lower threshold lies
 at 0.67 V (ss_cold) to 0.85 V (ff_hot), well above the 0.28-0.33 V low
-level of the starved inverter at the three corners.
+level of the starved inverter at the three corners. Without mismatch the
+minimum-size switches pulled about 0.4 pA at ff_hot, which lowered every
+dim threshold code there by about one.
 
-The minimum-size switches leak even without mismatch. At ff_hot they pull
-about 0.4 pA from B's mirror side, which lowers every dim threshold code by
-about one (doc/threshold_window.rst). Two other switches were tried in the
-window deck (every B held at the trip, no mismatch). A thick-oxide switch of
-W 0.42 um and L 0.5 um leaked more, not less (0.9 pA from one copy at tt),
-and a thin one 1 um long lowered the dim edge at ff_hot from code 2.1 to
-code 0.6.
+Four switch designs were tried before the fix. The first two ran in the
+window deck (every B held at the trip, no mismatch), the last two in a
+one-pixel operating-point and transient deck that is not kept in the
+project.
 
-Planned fix, not yet made: two switches in series for each copy, so that the
-node between them rises and the upper switch sees a negative Vgs when off.
-The row stays listed until that change and its window are measured.
+=======================================  ==================================================
+Switch in each trim unit's drain         Result
+=======================================  ==================================================
+Thick oxide, W 0.42 um, L 0.5 um         Leaked more, 0.9 pA from one copy at tt.
+Thin oxide, L 1 um                       Dim edge at ff_hot fell from code 2.1 to 0.6.
+Two minimum switches in series           0.20 pA at ff_hot against 0.46 pA for one switch.
+Series pair, middle node pulled to VDD   0.012 pA off, but at each code step the middle
+by a pfet while off                      node's charge lifted N2 from 0.24 to 0.53 V, and B
+                                         of a lit pixel rose for about 1 ms, as long as the
+                                         search's quiet watch.
+=======================================  ==================================================
+
+Fix: each trim unit is steered. Its drain goes to N2 through Mx when its bit
+is set and to DUMP through Md when it is clear, with a local inverter for the
+clear phase. A small cascode on the S line (Mcd) holds DUMP within about
+60 mV of N2 at codes 0 to 14, and at least 0.1 V above ground, so the source
+of every off switch sits there and its gate voltage is negative. The drain
+of a unit hardly moves when it changes side. At code 15 no unit is dumped
+and DUMP floats up to 0.4 V above N2, where the off switches Md only feed
+the units from above. The off units now take
+0.0024 pA at ff_hot, 0.05% of I_smt (``make trim_leak``), and the dim edge
+at ff_hot lies at code 3.29 (``make pixel_window``). In row_dim at tt and at
+ff_hot all three draws give 0 error and 0 false pixels, tt draw 1 and ff_hot
+draws 1 and 3 included, and row_noise at tt meets both rows on both draws
+(``signoff sim signoff/akeril.toml row_dim --corner tt --samples 3``, the
+same at ff_hot, and ``row_noise --corner tt --samples 2``, schematic).
+
+Trip from below after the trim steering
+---------------------------------------
+
+With the steered units, the second lit pixel of a dim bar trips 11.7 ms
+after the code falls from 2 to 0 at ss_cold, against 10.6 ms before (``make
+pixel_trip``), and it releases in 4.0 ms against 2.0 ms. Both pixels push
+the same 0.55 pA into B held at 0.75 V, so the threshold did not move. The
+old figures came from a kick. A unit switched off in the old pixel let its
+drain fall from N2 to ground, and the gate-drain capacitance of the long
+trim unit pulled N1 down by 0.6 mV, which cut the sink by about 2% for the
+next few milliseconds and sped B up. A steered unit's drain only moves
+between N2 and DUMP, so N1 stays within 0.2 mV. The 11.7 ms is the pixel's
+own slew, 0.3 V from B's lower clamp to the trip at about 30 mV/ms.
+
+The search does not meet this case in its normal course, because it raises
+the code only while a pixel fires, and a firing pixel's B starts high. A
+pixel that lies 1.2 codes above code 0 at the start of a dim search can be
+read as quiet, though. The case stays listed (case_pixel_trip_ss_cold).
 
 Bright row runs that outlasted their time
 -----------------------------------------

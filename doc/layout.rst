@@ -31,19 +31,21 @@ VG, VF, VA, VBH                      tracks under the photoreceptor
 Pixel floorplan
 ---------------
 
-A pixel is 67.6 um wide and 85.4 um tall. Its devices sit in five bands,
-listed here from the bottom. A routing channel of metal3 tracks lies between
-each pair of bands, and every terminal reaches its track on metal2. A net
-that two channels carry rises between them on metal4.
+A pixel is 72.8 um wide and 86.1 um tall, and the slice is 582.0 um wide
+with an area of 49,755 um2. The devices of a pixel sit in five bands,
+listed here from the bottom. A routing channel of metal3 tracks lies
+between each pair of bands, and every terminal reaches its track on
+metal2. A net that two channels carry rises between them on metal4.
 
 =================  ================================================  =====================
 Band               Devices                                           Guard ring
 =================  ================================================  =====================
 Mirror array       Mn1, Mn2, Mt0 to Mt3 and 14 dummies               thick-oxide p-tap
-Cascode row        Mcn1, Mx0 to Mx3, Md, Mib                         p-tap, shared with
-                                                                     the comparator row
-Comparator row     Mh3, Mh4, Mh6, Mfl, Mi2, Mlc, Mcn2                p-tap
-Network row        Mv, Mcp, Muc, Mi1, Mia, Mh1, Mh2, Mh5, Ms         n-tap
+Cascode row        Mcn1, Mx0 to Mx3, Md, Mib, Md0 to Md3,            p-tap, shared with
+                   Mbn0 to Mbn3                                      the comparator row
+Comparator row     Mh3, Mh4, Mh6, Mfl, Mi2, Mlc, Mcn2, Mcd           p-tap
+Network row        Mv, Mcp, Muc, Mi1, Mia, Mh1, Mh2, Mh5, Ms,        n-tap
+                   Mbp0 to Mbp3
 Photoreceptor      Mp1, Mp2, Mp3 and two dummies                     n-tap of its own
 =================  ================================================  =====================
 
@@ -52,6 +54,13 @@ a ring of their own to stay within 15 um of an n-tap. The devices on node B
 (Mcn2, Mfl, Mi2, Mlc below and Mcp, Muc, Mi1 above) face each other across
 one channel, because B must stay small for a dim pixel to trip within a
 settle and a watch.
+
+The trim steering is placed at the right end of three rows. The dump
+switches Md0 to Md3 and the inverter pull-downs Mbn0 to Mbn3 end the cascode
+row, the dump cascode Mcd ends the comparator row, and the pull-ups Mbp0 to
+Mbp3 end the network row above them. Each of TRIM0 to TRIM3 and TRIM0_N to
+TRIM3_N rises on metal4 past the comparator row to its pull-up. The network
+row is now the widest band and sets the pixel width.
 
 Common-centroid patterns
 ------------------------
@@ -91,16 +100,18 @@ the centre column. The dummies have drain, gate and source on VSS.
 Results
 -------
 
-The figures come from the extracted layout, in the run
-``signoff run signoff/slice8.toml --only drc,lvs,pex`` of 2026-12-21.
+The figures come from the extracted layout, in the whole run
+``signoff run -j 8 signoff/slice8.toml`` of 2026-12-21, which ended in
+SIGNOFF PASS. ``make layout-check`` gave the same DRC, LVS and extraction
+figures.
 
 =====================  ==================================================
 Check                  Result
 =====================  ==================================================
 DRC                    no violation in the kit's KLayout deck or in Magic's full rules
-LVS                    256 devices and 31 ports match
-Area                   45,841 um2 (slice8.area_um2)
-Wiring capacitance     5,659 fF in all (slice8.wiring_fF)
+LVS                    360 devices and 31 ports match
+Area                   49,755 um2 (slice8.area_um2)
+Wiring capacitance     6,307 fF in all (slice8.wiring_fF)
 =====================  ==================================================
 
 The extraction gave each pixel more wiring capacitance than the pixel
@@ -111,32 +122,33 @@ any one pixel:
 Node    Extracted (fF)    First estimate (fF)
 ======  ================  ===================
 PD      47.8              6 (Cw1)
-H       18.5              4 (Cw2)
-B       11.7              1 (Cw3)
-N1      120.3             3 (Cw4)
-S       24.3              2 (Cw5)
+H       19.0              4 (Cw2)
+B       11.8              1 (Cw3)
+N1      120.4             3 (Cw4)
+S       26.0              2 (Cw5)
 O1      16.0              1 (Cw6)
 EDGE    12.8              5 (Cw7)
 ======  ================  ===================
 
-The pixel schematic now carries these extracted values as its estimated
-wire loads, so the schematic runs see the drawn B. With 12 fF on B the second
-lit pixel of a dim bar, one code from its threshold, trips in 9.4 ms at tt
-and 10.5 ms at ss_cold (``make pixel_trip``), within a settle and a watch of
-11 ms.
+The pixel schematic carries these extracted values as its estimated wire
+loads (Cw1 to Cw8, S at 26 fF and DUMP at 7 fF), so the schematic runs see
+the drawn nodes. The TRIM0_N to TRIM3_N nets carry 7.3 fF or less and have
+no estimate, because they only drive gates.
 
 The bench slice_step trims each range by operating points and runs a 2 ms
-step (pixels 1-4 lit) on the extracted slice. With the vfgen schematic it
-gave wrong_px = 0 at tt, ss_cold and ff_hot on three draws each, with
-stored codes of 2 (bright) and 1 or 2 (dim). Its runs on the extracted bias
-generator as well are listed under Bias generator layout.
+step (pixels 1-4 lit) on the extracted slice and bias generator. In the
+whole run above, on the slice with its trim steering, it gave wrong_px = 0
+at tt, ss_cold and ff_hot on three draws each, with stored codes of 2
+(bright) and 1 or 2 (dim).
 
 Redrawing the slice
 -------------------
 
 The script keeps the size of every pixel device in one table at its top, as
 W, L, nf and mult in the terms of the pixel schematic. When a device of the
-pixel changes size, edit its line there and redraw. The devices in the rows
+pixel changes size, edit its line there and redraw. A new device also needs
+a line in one of the row tables below it, which names the net of each
+terminal and the channel that it leaves for. The devices in the rows
 are placed and wired from their sizes, and their fingers share diffusion from
 L = 0.26 um up. The two arrays check that they hold every finger of their devices, and stop with an
 error otherwise.
@@ -167,7 +179,9 @@ Planted fault
 
 The configuration of the slice plants one fault, which wires the drain of
 one Mn2 unit (row 2, first column) to the N1 side. Mn1 then has eleven units
-and Mn2 nine, the mirror loses its common centroid, and LVS must fail.
+and Mn2 nine, the mirror loses its common centroid, and LVS must fail. In
+the whole run above LVS caught it in every pixel (Mn1 with W = 22 um and Mn2
+with W = 18 um against 20 um each).
 
 Bias generator layout
 ---------------------

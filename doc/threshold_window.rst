@@ -23,11 +23,11 @@ figure.
 Corner   Range   Lambda  Edge   Second  Third  Fourth  Centre
 =======  ======  ======  =====  ======  =====  ======  ======
 tt       bright  1.09    3.57   1.19    0.44   0.16    0.03
-tt       dim     1.20    3.54   0.97    0.09   -0.25   -0.43
+tt       dim     1.20    3.64   1.05    0.17   -0.18   -0.36
 ss_cold  bright  1.21    3.44   1.28    0.56   0.26    0.10
-ss_cold  dim     1.26    3.83   1.22    0.32   -0.04   -0.23
+ss_cold  dim     1.26    3.83   1.22    0.32   -0.04   -0.22
 ff_hot   bright  1.08    3.53   1.19    0.45   0.18    0.05
-ff_hot   dim     1.11    2.13   -0.22   -1.01   -1.32   -1.48
+ff_hot   dim     1.11    3.29   0.77    -0.08   -0.42   -0.59
 =======  ======  ======  =====  ======  =====  ======  ======
 
 The edge pixel (20 and 30) is the one that must fire, and the third lit
@@ -44,22 +44,26 @@ therefore stores the first whole code above the highest uniform threshold
 code of the row, plus one (1 with no mismatch, 2 once a draw puts a pixel
 above code 0). The stored code lies between the third and the edge pixel in
 every line of the table. The third lit pixel stays at least 0.44 code below
-code 1. The edge stays above code 2 at every corner, by 1.4 codes or more
-except at ff_hot in the dim range, where it clears code 2 by 0.13.
+code 1. The edge stays above code 2 at every corner, by 1.29 codes or more (the
+dim range at ff_hot).
 
 Mismatch moves a pixel's threshold code by about the same amount in the
 uniform row and in the bar, because both scenes light it and its
 neighbours equally. A third lit pixel that is quiet at the searched code in
 uniform light therefore stays quiet in the bar one code higher, as long as
-it sits less than one code above the centre. It sits 0.40 to 0.55 code
+it sits less than one code above the centre. It sits 0.40 to 0.54 code
 above at every corner. The edge pixel has no such protection. It fires
 while its own offset keeps it above the stored code.
 
-At ff_hot the dim codes sit about one code lower. At 45 C the off trim
-switches and junctions take about 0.4 pA from the mirror side of B, which
-is 8% of a lit pixel's I_smt. The search at 37 C sees less of it, so a code
-stored there leaves the dim edge at ff_hot with the smallest margin of the
-table.
+Each trim unit is steered rather than cut off. An off unit sinks its
+current from DUMP, a node that a small cascode on the S line holds within
+about 60 mV of N2, so the switch from N2 to the unit has its source at 0.1 V
+or more and a negative gate voltage. When each unit had only a switch in its drain, the
+off switches took about 0.4 pA from the mirror side of B at ff_hot, and the
+dim codes there sat one code lower (the dim edge at 2.13). The steered units
+take 0.0024 pA at ff_hot, 0.05% of a lit pixel's I_smt (``make trim_leak``,
+schematic, no mismatch), so the dim codes at ff_hot now sit within 0.35 code
+of those at tt.
 
 Lambda
 ------

@@ -35,6 +35,19 @@ set pixel_devices {
     Mh4   nfet_01v8       0.42  0.15  1  1
     Mh5   pfet_01v8       0.42  0.5   1  1
     Mh6   nfet_01v8       0.42  0.5   1  1
+    Md0   nfet_01v8       0.42  0.15  1  1
+    Md1   nfet_01v8       0.42  0.15  1  1
+    Md2   nfet_01v8       0.42  0.15  1  1
+    Md3   nfet_01v8       0.42  0.15  1  1
+    Mbp0  pfet_01v8       0.42  0.15  1  1
+    Mbp1  pfet_01v8       0.42  0.15  1  1
+    Mbp2  pfet_01v8       0.42  0.15  1  1
+    Mbp3  pfet_01v8       0.42  0.15  1  1
+    Mbn0  nfet_01v8       0.42  0.15  1  1
+    Mbn1  nfet_01v8       0.42  0.15  1  1
+    Mbn2  nfet_01v8       0.42  0.15  1  1
+    Mbn3  nfet_01v8       0.42  0.15  1  1
+    Mcd   nfet_01v8       0.42  1     1  2
 }
 
 # Mirror array, bottom row first: every device keeps its centroid on the
@@ -59,6 +72,7 @@ set photo_gate PD
 # Device rows, left to right: each terminal's net and the channel that it
 # leaves for (up or down), for the drain side, the gate and the source side.
 # The devices on B sit together on both sides of one channel to keep B small.
+# The trim steering ends three rows, each pull-up above its pull-down.
 set row_cascodes {
     Mcn1  {S up}     {S up}      {N1 down}
     Mx0   {N2 up}    {TRIM0 up}  {T0 down}
@@ -67,6 +81,14 @@ set row_cascodes {
     Mx3   {N2 up}    {TRIM3 up}  {T3 down}
     Md    {NM up}    {NM up}     {NB up}
     Mib   {NB up}    {VB up}     {VSS down}
+    Md0   {DUMP up}  {TRIM0_N up} {T0 down}
+    Md1   {DUMP up}  {TRIM1_N up} {T1 down}
+    Md2   {DUMP up}  {TRIM2_N up} {T2 down}
+    Md3   {DUMP up}  {TRIM3_N up} {T3 down}
+    Mbn0  {TRIM0_N up} {TRIM0 up} {VSS down}
+    Mbn1  {TRIM1_N up} {TRIM1 up} {VSS down}
+    Mbn2  {TRIM2_N up} {TRIM2 up} {VSS down}
+    Mbn3  {TRIM3_N up} {TRIM3 up} {VSS down}
 }
 set row_comparator {
     Mh3   {EDGE up}  {O1 up}     {HN down}
@@ -76,6 +98,7 @@ set row_comparator {
     Mi2   {O1 up}    {B up}      {NM down}
     Mlc   {B up}     {VBL up}    {VDD up}
     Mcn2  {B up}     {S down}    {N2 down}
+    Mcd   {VDD up}   {S down}    {DUMP down}
 }
 set row_network {
     Mv    {H up}     {VG up}     {S down}
@@ -87,6 +110,10 @@ set row_network {
     Mh2   {EDGE down} {O1 down}  {HP down}
     Mh5   {VSS down} {EDGE down} {HP down}
     Ms    {H up}     {VF up}     {HR up}
+    Mbp0  {TRIM0_N down} {TRIM0 down} {VDD down}
+    Mbp1  {TRIM1_N down} {TRIM1 down} {VDD down}
+    Mbp2  {TRIM2_N down} {TRIM2 down} {VDD down}
+    Mbp3  {TRIM3_N down} {TRIM3 down} {VDD down}
 }
 
 # Buses that cross every pixel, by channel

@@ -232,9 +232,81 @@ C {parax_cap.sym} 1100 0 0 0 {name=Cw3 gnd=VSS value=12f m=1}
 C {lab_pin.sym} 1100 -10 0 0 {name=l135 lab=B}
 C {parax_cap.sym} 1200 0 0 0 {name=Cw4 gnd=VSS value=120f m=1}
 C {lab_pin.sym} 1200 -10 0 0 {name=l136 lab=N1}
-C {parax_cap.sym} 1300 0 0 0 {name=Cw5 gnd=VSS value=24f m=1}
+C {parax_cap.sym} 1300 0 0 0 {name=Cw5 gnd=VSS value=26f m=1}
 C {lab_pin.sym} 1300 -10 0 0 {name=l137 lab=S}
 C {parax_cap.sym} 1400 0 0 0 {name=Cw6 gnd=VSS value=16f m=1}
 C {lab_pin.sym} 1400 -10 0 0 {name=l138 lab=O1}
 C {parax_cap.sym} 1500 0 0 0 {name=Cw7 gnd=VSS value=13f m=1}
 C {lab_pin.sym} 1500 -10 0 0 {name=l139 lab=EDGE}
+C {parax_cap.sym} 1600 0 0 0 {name=Cw8 gnd=VSS value=7f m=1}
+C {lab_pin.sym} 1600 -10 0 0 {name=l260 lab=DUMP}
+
+T {trim steering} 2000 -550 0 0 0.4 0.4 {}
+T {an off unit sinks from DUMP, so the source of its off switch sits well above ground and its Vgs is negative} 2000 -510 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 -400 0 0 {name=Md0 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 -430 0 0 {name=l152 lab=DUMP}
+C {lab_pin.sym} 2020 -400 0 0 {name=l153 lab=VSS}
+C {lab_pin.sym} 1980 -400 0 0 {name=l154 lab=TRIM0_N}
+C {lab_pin.sym} 2020 -370 0 0 {name=l155 lab=T0}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 -250 0 0 {name=Mbp0 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 -280 0 0 {name=l156 lab=VDD}
+C {lab_pin.sym} 2020 -250 0 0 {name=l157 lab=VDD}
+C {lab_pin.sym} 1980 -250 0 0 {name=l158 lab=TRIM0}
+C {lab_pin.sym} 2020 -220 0 0 {name=l159 lab=TRIM0_N}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 -150 0 0 {name=Mbn0 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2020 -180 0 0 {name=l160 lab=TRIM0_N}
+C {lab_pin.sym} 2020 -150 0 0 {name=l161 lab=VSS}
+C {lab_pin.sym} 1980 -150 0 0 {name=l162 lab=TRIM0}
+C {lab_pin.sym} 2020 -120 0 0 {name=l163 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 -400 0 0 {name=Md1 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2220 -430 0 0 {name=l164 lab=DUMP}
+C {lab_pin.sym} 2220 -400 0 0 {name=l165 lab=VSS}
+C {lab_pin.sym} 2180 -400 0 0 {name=l166 lab=TRIM1_N}
+C {lab_pin.sym} 2220 -370 0 0 {name=l167 lab=T1}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 -250 0 0 {name=Mbp1 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2220 -280 0 0 {name=l168 lab=VDD}
+C {lab_pin.sym} 2220 -250 0 0 {name=l169 lab=VDD}
+C {lab_pin.sym} 2180 -250 0 0 {name=l170 lab=TRIM1}
+C {lab_pin.sym} 2220 -220 0 0 {name=l171 lab=TRIM1_N}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 -150 0 0 {name=Mbn1 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2220 -180 0 0 {name=l172 lab=TRIM1_N}
+C {lab_pin.sym} 2220 -150 0 0 {name=l173 lab=VSS}
+C {lab_pin.sym} 2180 -150 0 0 {name=l174 lab=TRIM1}
+C {lab_pin.sym} 2220 -120 0 0 {name=l175 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 -400 0 0 {name=Md2 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2420 -430 0 0 {name=l176 lab=DUMP}
+C {lab_pin.sym} 2420 -400 0 0 {name=l177 lab=VSS}
+C {lab_pin.sym} 2380 -400 0 0 {name=l178 lab=TRIM2_N}
+C {lab_pin.sym} 2420 -370 0 0 {name=l179 lab=T2}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 -250 0 0 {name=Mbp2 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2420 -280 0 0 {name=l180 lab=VDD}
+C {lab_pin.sym} 2420 -250 0 0 {name=l181 lab=VDD}
+C {lab_pin.sym} 2380 -250 0 0 {name=l182 lab=TRIM2}
+C {lab_pin.sym} 2420 -220 0 0 {name=l183 lab=TRIM2_N}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 -150 0 0 {name=Mbn2 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2420 -180 0 0 {name=l184 lab=TRIM2_N}
+C {lab_pin.sym} 2420 -150 0 0 {name=l185 lab=VSS}
+C {lab_pin.sym} 2380 -150 0 0 {name=l186 lab=TRIM2}
+C {lab_pin.sym} 2420 -120 0 0 {name=l187 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 -400 0 0 {name=Md3 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2620 -430 0 0 {name=l188 lab=DUMP}
+C {lab_pin.sym} 2620 -400 0 0 {name=l189 lab=VSS}
+C {lab_pin.sym} 2580 -400 0 0 {name=l190 lab=TRIM3_N}
+C {lab_pin.sym} 2620 -370 0 0 {name=l191 lab=T3}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 -250 0 0 {name=Mbp3 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2620 -280 0 0 {name=l192 lab=VDD}
+C {lab_pin.sym} 2620 -250 0 0 {name=l193 lab=VDD}
+C {lab_pin.sym} 2580 -250 0 0 {name=l194 lab=TRIM3}
+C {lab_pin.sym} 2620 -220 0 0 {name=l195 lab=TRIM3_N}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 -150 0 0 {name=Mbn3 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2620 -180 0 0 {name=l196 lab=TRIM3_N}
+C {lab_pin.sym} 2620 -150 0 0 {name=l197 lab=VSS}
+C {lab_pin.sym} 2580 -150 0 0 {name=l198 lab=TRIM3}
+C {lab_pin.sym} 2620 -120 0 0 {name=l199 lab=VSS}
+T {local inverters, so the pixel keeps its four trim inputs} 2000 -80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 -400 0 0 {name=Mcd W=0.42 L=1 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2820 -430 0 0 {name=l200 lab=VDD}
+C {lab_pin.sym} 2820 -400 0 0 {name=l201 lab=VSS}
+C {lab_pin.sym} 2780 -400 0 0 {name=l202 lab=S}
+C {lab_pin.sym} 2820 -370 0 0 {name=l203 lab=DUMP}
+T {dump cascode, holds DUMP within about 60 mV of N2 with a small load on S} 2840 -400 0 0 0.2 0.2 {}
