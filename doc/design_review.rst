@@ -163,8 +163,12 @@ V3      The failure note on the dim misses blamed the pattern       medium    No
 V4      The lambda that the row benches print moves with the        low       The nominal lambda comes from ``make               ``make pixel_window``.
         mismatch of the second lit pixel (1.09 and 1.70 at the                pixel_window``; the row benches' figure is a
         two boundaries of one draw).                                          per-draw reading, not a design figure.
-V5      The whole-IP bench's dim window (14-16 ms) comes from tt    low       Not yet repaired: a part fails when B has not      The dim_b_settle_ms figure that the bench
-        and no part fails when B settles later.                               settled by the window's start.                     prints at each corner.
+V5      The whole-IP bench's dim window (14-16 ms) comes from tt    low       A part fails when an EDGE of the bar still         ``tests/system.test`` failures-10 and
+        and no part fails when B settles later.                               changes after its window opens (bright_late,       last_crossing-1; the system runs at the
+                                                                              dim_late). B of a second pixel that slides         three corners.
+                                                                              towards its lower clamp without a change of
+                                                                              EDGE (14.04 ms to settle at ff_hot) is printed
+                                                                              only.
 ======  ==========================================================  ========  =================================================  ==========================================
 
 The reviewer found sound: the current steering of the bias generator (A
@@ -207,3 +211,4 @@ of at most 2.6 fC at any code step with 0.3% of a step left at the watch,
 releases within 2.9 to 5.1 ms, and the S line's response to a dim light step
 (235.7 ms against 236.5 ms before). It did not use the kit's mismatch, the
 layout or the row benches, and did not drive TRIM from the kit's buffers.
+

@@ -251,3 +251,17 @@ each code, with each pixel judged by its starved inverter's output against
 half the supply, and run only the scene as a transient. The logic's own
 search runs in the whole-IP bench alone, at nominal mismatch, where every
 pixel switches at once.
+
+Bright scene with slow transistors and low passives
+---------------------------------------------------
+
+In ``make crossings``, row_bright at ss with low passives, 1.62 V and 10 C
+found its code (1) but stopped in the scene. The transient's operating point
+failed dynamic gmin stepping, true gmin stepping and source stepping, and
+came only from ngspice's transient fallback, which the row bench refuses
+because a fallback can leave a hysteresis latch in either state. The same
+deck converged by true gmin stepping when ngspice ran it without the kit's
+settings file (.spiceinit, with ngbehavior hsa), which every sign-off run
+reads, and raising the iteration limits (itl1 and itl6 at 1000) did not help
+with that file. The other 17 crossing runs pass. The run stays listed (crossing_ss_low_rc_bright)
+until the scene's operating point is reached from DC.

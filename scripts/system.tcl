@@ -18,7 +18,10 @@ namespace eval system {
     # of this bench at tt on the schematic, without mismatch and at code 1
     # in both ranges: bright by 0.41 ms, dim by 9.8 ms for the edge pixels
     # and by 13.9 ms for the second pixels, which creep up by about 2 mV/ms.
-    # Every run prints the same measure for its own corner.
+    # Every run prints the same measure for its own corner. A second pixel
+    # a little below its threshold keeps sliding towards B's lower clamp for
+    # tens of milliseconds without changing its EDGE, so a run fails only
+    # when an EDGE still changes after its window opens.
     # P within 1 mV of the row's own DC level (about 4% of its current) when
     # a window opens, so a bar that started off DC cannot pass as still
     variable still_mv 1.0
@@ -30,6 +33,7 @@ namespace eval system {
 # Count the parts of the run that failed
 proc system::failures {parts} {
     variable still_mv
+    variable windows
     variable phase_charge_nc
     variable charge_tolerance
     variable balance_limit_pct
@@ -46,6 +50,9 @@ proc system::failures {parts} {
         }
         if {[dict get $parts ${range}_p_offset_mv] > $still_mv} {
             lappend failed ${range}_not_still
+        }
+        if {[dict get $parts ${range}_edge_settle_ms] > 1000.0 * [dict get $windows $range from]} {
+            lappend failed ${range}_late
         }
         if {[dict get $parts ${range}_boundary_error_px] > 1} {
             lappend failed ${range}_boundary
@@ -87,6 +94,31 @@ proc system::edge_map {path supply time} {
         append marks [expr {$level > 0.5 * $supply ? "#" : "."}]
     }
     return $marks
+}
+
+# Last time at or before a limit when any column crossed a level
+proc system::last_crossing {path level until} {
+    set data [table::load $path]
+    set names [dict get $data names]
+    if {[llength $names] < 2} {
+        error "$path: no column to cross"
+    }
+    set times [table::column $data [lindex $names 0]]
+    set last [lsearch -bisect -real -increasing $times $until]
+    if {$last < 0} {
+        error "$path: no row at or before $until"
+    }
+    set crossed [lindex $times 0]
+    foreach name [lrange $names 1 end] {
+        set values [table::column $data $name]
+        for {set index 1} {$index <= $last} {incr index} {
+            set before [expr {[lindex $values [expr {$index - 1}]] > $level}]
+            if {[expr {[lindex $values $index] > $level}] != $before} {
+                set crossed [expr {max($crossed, [lindex $times $index])}]
+            }
+        }
+    }
+    return $crossed
 }
 
 # Time after which every column stays within a band of its level at the end
@@ -419,6 +451,8 @@ proc system::pattern {range code options} {
         [rowbench::env SIGNOFF_VDD] $to]
     dict set figures p_offset_mv [offset_mv [file join $dir ${range}_pattern.p.txt] $from $levels]
     dict set figures settle [settle_time [file join $dir ${range}_pattern.b.txt] 0.01 $to]
+    dict set figures edge_settle [last_crossing [file join $dir ${range}_pattern.edges.txt] \
+        [expr {0.5 * [rowbench::env SIGNOFF_VDD]}] $to]
     dict set figures log $log
     return $figures
 }
@@ -470,6 +504,7 @@ proc system::main {} {
     set after_second [expr {[rowbench::printed $log second_plus] - [rowbench::printed $log second_minus]}]
     set parts [dict merge $parts [charges $after_first $after_second]]
     set bright_map [dict get $figures map]
+    dict set parts bright_edge_settle_ms [format %.2f [expr {1000.0 * [dict get $figures edge_settle]}]]
     puts "bright_b_settle_ms = [format %.2f [expr {1000.0 * [dict get $figures settle]}]]"
 
     # Dim bar at the logic's code
@@ -479,6 +514,7 @@ proc system::main {} {
         dict set parts dim_$name [dict get $figures $name]
     }
     set dim_map [dict get $figures map]
+    dict set parts dim_edge_settle_ms [format %.2f [expr {1000.0 * [dict get $figures edge_settle]}]]
     puts "dim_b_settle_ms = [format %.2f [expr {1000.0 * [dict get $figures settle]}]]"
 
     # Report the edge maps, the parts and the count

@@ -8,7 +8,7 @@ proc parts {args} {
     set parts [dict create bright_cal_done 1 bright_cal_fail 0 dim_cal_done 1 dim_cal_fail 0 \
         bright_code 2 bright_op_code 2 bright_op_failed 0 dim_code 1 dim_op_code 1 dim_op_failed 0 \
         bright_boundary_error_px 0 bright_false_px 0 dim_boundary_error_px 1 dim_false_px 0 \
-        bright_p_offset_mv 0.2 dim_p_offset_mv 0.9 \
+        bright_p_offset_mv 0.2 dim_p_offset_mv 0.9 bright_edge_settle_ms 0.41 dim_edge_settle_ms 9.8 \
         anodic_nc 270 cathodic_nc 268 imbalance_pct 0.7]
     return [dict merge $parts $args]
 }
@@ -57,6 +57,11 @@ test failures-7 {codes that differ between the two searches fail, either way rou
 test failures-8 {a failed operating-point search fails} {
     system::failures [parts dim_op_failed 1]
 } dim_op_trim
+
+test failures-10 {a bar whose EDGE still changes after its window opens fails} {
+    list [system::failures [parts dim_edge_settle_ms 14.0]] [system::failures [parts dim_edge_settle_ms 14.28]] \
+        [system::failures [parts bright_edge_settle_ms 1.2]]
+} {{} dim_late bright_late}
 
 test failures-9 {a bar whose P is more than 1 mV off its DC level fails} {
     list [system::failures [parts dim_p_offset_mv 1.0]] [system::failures [parts bright_p_offset_mv 1.1]]
@@ -132,5 +137,11 @@ test settle-5 {a missing table is an error} -body {
 test settle-6 {a garbled table is an error} -body {
     system::settle_time [file join $cases settle_b_garbled.txt] 0.01 6e-3
 } -returnCodes error -match glob -result {*not a number*}
+
+test last_crossing-1 {the last crossing up to the limit, over every column} {
+    set path [file join $cases system_crossings.txt]
+    list [system::last_crossing $path 0.9 3e-3] [system::last_crossing $path 0.9 4e-3] \
+        [system::last_crossing $path 0.9 0.5e-3]
+} {0.002 0.004 0}
 
 cleanupTests
