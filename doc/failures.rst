@@ -265,3 +265,17 @@ settings file (.spiceinit, with ngbehavior hsa), which every sign-off run
 reads, and raising the iteration limits (itl1 and itl6 at 1000) did not help
 with that file. The other 17 crossing runs pass. The run stays listed (crossing_ss_low_rc_bright)
 until the scene's operating point is reached from DC.
+
+Whole-IP dim bar without an operating point
+-------------------------------------------
+
+After the trim steering was added, the system bench's dim bar at tt lost its
+operating point. Dynamic gmin stepping, true gmin stepping and source
+stepping all failed, and ngspice's transient fallback left every pixel
+firing with P 48 mV away from its DC level, so the run failed on 42 false
+pixels and on dim_not_still (``signoff sim signoff/akeril.toml system
+--corner tt``). The logic's outputs sit at half the supply at the operating
+point, so every trim switch and local inverter is half on. With rshunt at
+1e15 (1 fA per volt on every node, 0.3% of a dark pixel's current at most),
+true gmin stepping finished on the same deck, and so it did with 1e14.
+signoff/akeril.toml now sets rshunt=1e15 for every bench of the whole IP.

@@ -198,7 +198,7 @@ test header-4 {mismatch off, fixed seed, the kit's options and cells} {
     set header [header_of ss_1v98_45c]
     list [matching $header MC_MM_SWITCH] [matching $header {^\.option}] \
         [llength [matching $header {sky130_fd_sc_hd\.spice"$}]] [llength [matching $header _mm]]
-} {{{.param MC_MM_SWITCH=0}} {{.option seed=1 gmin=1e-15 abstol=1e-15 chgtol=1e-17}} 1 0}
+} {{{.param MC_MM_SWITCH=0}} {{.option seed=1 gmin=1e-15 abstol=1e-15 chgtol=1e-17 rshunt=1e15}} 1 0}
 
 test header-5 {slow takes high passives, fast low, typical typical} {
     lmap name {ss_1v98_45c ff_1v62_10c tt_1v98_45c} {
