@@ -263,8 +263,11 @@ because a fallback can leave a hysteresis latch in either state. The same
 deck converged by true gmin stepping when ngspice ran it without the kit's
 settings file (.spiceinit, with ngbehavior hsa), which every sign-off run
 reads, and raising the iteration limits (itl1 and itl6 at 1000) did not help
-with that file. The other 17 crossing runs pass. The run stays listed (crossing_ss_low_rc_bright)
-until the scene's operating point is reached from DC.
+with that file.
+
+Fix: rshunt at 1e15 on every node of the whole IP's benches (see below).
+With it, all 18 crossing runs pass, this one included (``make crossings``
+on commit 05dc546).
 
 Whole-IP dim bar without an operating point
 -------------------------------------------
@@ -274,8 +277,9 @@ operating point. Dynamic gmin stepping, true gmin stepping and source
 stepping all failed, and ngspice's transient fallback left every pixel
 firing with P 48 mV away from its DC level, so the run failed on 42 false
 pixels and on dim_not_still (``signoff sim signoff/akeril.toml system
---corner tt``). The logic's outputs sit at half the supply at the operating
-point, so every trim switch and local inverter is half on. With rshunt at
-1e15 (1 fA per volt on every node, 0.3% of a dark pixel's current at most),
-true gmin stepping finished on the same deck, and so it did with 1e14.
+--corner tt``). With rshunt at 1e15 (1 fA per volt on every node, 0.3% of
+a dark pixel's current at most), true gmin stepping finished on the same
+deck, and so it did with 1e14.
 signoff/akeril.toml now sets rshunt=1e15 for every bench of the whole IP.
+In the fresh-clone sign-off of commit 05dc546 the system bench met every
+part at the three corners.

@@ -25,10 +25,10 @@ search under uniform light and stored per range.
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a fresh clone
-(2026-12-21), which builds everything and runs `signoff run -j 8` on both
-configurations. Rows of `signoff/akeril.toml` run on the schematic, with the
-pixel's and the bias generator's wire loads taken from their extracted
+The figures below come from one run of `.ci/run` on a fresh clone of commit
+05dc546 (2026-12-21), which builds everything and runs `signoff run -j 8` on
+both configurations. Rows of `signoff/akeril.toml` run on the schematic, with
+the pixel's and the bias generator's wire loads taken from their extracted
 layouts. The row slice_edge of `signoff/slice8.toml` runs on the extracted
 slice and bias generator. Design-review cases name their own make target.
 Rows still open are listed with their best figure in `signoff/pending`,
@@ -36,50 +36,57 @@ which CI prints.
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
-| function_typical, function_corners | 0 failed parts | 0 at tt, ss_cold and ff_hot: both ranges trimmed, the logic's code equal to the operating-point search's, no false pixel, pair of 268.9 / 269.3 nC at tt | met |
-| bright_boundary, bright_false | 1 px, 0 px, 3 draws a corner | 0 px and no false pixel in all 9 runs, stored code 2 in each | met |
-| dim_boundary | 1 px, 3 draws a corner | 0 in 6 of 9 runs; a boundary missed at tt draw 1 and ff_hot draws 1 and 3 (doc/failures.rst) | open |
-| dim_false | 0 px | 0 in all 9 runs | met |
-| noise_false | 2 px, tt, 2 draws | 0 | met |
-| noise_missed | 0, tt, 2 draws | 1 in draw 1 (the row_dim miss), 0 in draw 2 | open |
+| function_typical, function_corners | 0 failed parts | 0 at tt, ss_cold and ff_hot: both ranges trimmed (code 1), the logic's code equal to the operating-point search's, no false pixel, no EDGE change after a window opens | met |
+| bright_boundary, bright_false | 1 px, 0 px, 3 draws a corner | 0 px and no false pixel in all 9 runs | met |
+| dim_boundary, dim_false | 1 px, 0 px, 3 draws a corner | 0 px and no false pixel in all 9 runs | met |
+| noise_false, noise_missed | 2 px, 0, tt, 2 draws | 0 and 0 | met |
+| noise rows at every corner (stretch) | 2 px, 0 | 0 and 0 in all 6 runs | met |
 | anodic, cathodic | 1.71 to 1.89 mA | 1.778 to 1.834 mA over both phases and three corners | met |
-| charge_imbalance | 1% | 0.236% to 0.243% | met |
+| charge_imbalance | 1% | 0.243% at most | met |
 | dac_dnl, dac_inl | 0.5 LSB, 1 LSB, 30 draws | DNL at most 0.133 LSB, INL at most 0.140 LSB | met |
-| quiescent_power | 20 uW at tt | 7.51 uW | met |
+| quiescent_power | 20 uW at tt | 5.16 uW (7.51 uW in the run before the trim steering and rshunt; the difference has not been traced) | met |
 | logic_bench, logic_reset | 0, 0 | 0 failed checks, 0 unknown outputs | met |
-| slice_edge (drawn slice) | 0 px, 3 draws a corner | 0 in all 9 runs, extracted slice and bias generator | met |
-| noise rows at every corner (stretch) | 2 px, 0 | no false pixel; boundary missed in tt draw 1 and ff_hot draw 1 | printed |
-| electrode_residual (stretch) | 50 mV at 45 C | below 1e-12 mV | met |
+| slice_edge (drawn slice) | 0 px, 3 draws a corner | 0 in all 9 runs, extracted slice with its trim steering and extracted bias generator; SIGNOFF PASS for signoff/slice8.toml | met |
+| electrode_residual (stretch) | 50 mV at 45 C | below 1e-11 mV | met |
 | model_profile, logic flow rows | | not built | open |
 
-The threshold window of the bar without mismatch, from `make pixel_window`
+The pixel steers each trim unit between N2 and a dump node, so that an off
+unit's switch cannot leak into the mirror side of B (doc/failures.rst). The
+threshold window of the bar without mismatch, from `make pixel_window`
 (schematic), is in doc/threshold_window.rst. Lambda there is 1.09 (bright)
-and 1.20 (dim) at tt.
+and 1.20 (dim) at tt. `make crossings` runs the row benches at the other ends
+of the supply and temperature ranges and with the passives against the
+transistors, and records the result in doc/crossings.rst.
 
 | Design-review case | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| pixel_mirror, worst gain error 0.25 pA to 12.5 nA | 0.61% | 0.34% | 3.4% (at 0.25 pA) |
-| pixel_trip, second lit dim pixel one code from its threshold: trip / release | 9.4 / 3.1 ms | 10.5 / 2.1 ms | pixel does not fire |
-| pixel_leak, Mp1 against the 0.5 pA bench current | -0.64% | -0.23% | -1.3% |
-| pixel_ratio, centre of a uniform row, bright / dim | 1.0018 / 1.0020 | 1.0025 / 1.0032 | 1.0044 / 1.0025 |
+| pixel_mirror, worst gain error 0.25 pA to 12.5 nA | 0.61% | 0.34% | 3.37% (at 0.25 pA) |
+| pixel_trip, second lit dim pixel one code from its threshold: trip / release | 9.7 / 5.1 ms | 11.7 / 4.0 ms | 10.7 / 2.7 ms |
+| pixel_leak, Mp1 against the 0.5 pA bench current | -0.65% | -0.23% | -1.33% |
+| pixel_ratio, centre of a uniform row, bright / dim | 1.0017 / 1.0020 | 1.0027 / 1.0032 | 1.0037 / 1.0019 |
+| trim_leak, off trim units against I_smt of a lit dim pixel | 0.0005% | below 1e-8 % | 0.047% |
 | stim-short, electrode voltage 5 ms into SHORT | 2.51 mV | 2.51 mV | 2.48 mV |
 
-The sign-off of `signoff/akeril.toml` took 45 minutes of wall time on
-8 cores in that run, and the whole of `.ci/run` 52 minutes, against an aim
-of 30. That run ended in SIGNOFF PASS for the slice and in SIGNOFF FAIL for
-the whole IP only because the pending list still held the bright rows, which
-it met, and described the dim misses of the earlier benches. The list now
-holds what that run missed. The CPU minutes of one run of
-each long bench were:
+The cases were run on the pixel with the trim steering, except pixel_mirror
+at tt and ss_cold, whose figures come from the run before it. The steering
+does not touch the mirror when every unit is on, and pixel_mirror at ff_hot
+gives 3.37% with it against 3.4% before.
+
+The sign-off of `signoff/akeril.toml` took 51 minutes of wall time on
+8 cores in that run, and the whole of `.ci/run` 60 minutes, against an
+aim of 30 (listed as cpu_time). The CPU minutes of one run of each long bench
+were:
 
 | Bench | CPU minutes a run |
 |---|---|
-| system | 27 (tt), 23 (ss_cold), 17 (ff_hot) |
-| row_bright | 11 to 14 at tt (with the 10 C and 45 C searches), 4.5 to 5.5 elsewhere |
-| row_dim | 8 to 9 at tt, 1.3 to 8 elsewhere |
-| row_noise | 3 to 8 |
-| quiescent | 4 |
-| slice_step (drawn slice) | 1.6 to 3.6 |
+| system | 34 (tt), 30 (ss_cold), 24 (ff_hot) |
+| row_bright | 18 to 20 at tt (with the 10 C and 45 C searches), 6.4 to 9.4 elsewhere |
+| row_dim | 12 to 16 at tt, 2.8 to 5.4 elsewhere |
+| row_noise | 5.4 to 8.4 |
+| slice_step (drawn slice) | 2.6 to 5.2 |
+
+The pixel now holds 45 transistors instead of 32, which makes every row run
+slower than before the trim steering.
 
 ## Using it
 
@@ -104,7 +111,11 @@ The design-review cases run one pixel (or a short row) at the three corners.
 `pixel_window` prints lambda and the threshold codes of the bright and dim
 bars (doc/threshold_window.rst):
 
-    make pixel_mirror pixel_trip pixel_leak pixel_ratio pixel_window
+    make pixel_mirror pixel_trip pixel_leak pixel_ratio trim_leak pixel_window
+
+The crossings of the supply and temperature ranges run outside CI:
+
+    make crossings
 
 The row benches find the stored code the way the logic does, but on
 operating points: under uniform light at 37 C and 1.8 V on the corner's
