@@ -96,22 +96,31 @@ proc system::edge_map {path supply time} {
     return $marks
 }
 
-# Last time at or before a limit when any column crossed a level
-proc system::last_crossing {path level until} {
+# Times and value columns of a table up to a limit, for the measure named
+proc system::columns {path until measure} {
     set data [table::load $path]
     set names [dict get $data names]
     if {[llength $names] < 2} {
-        error "$path: no column to cross"
+        error "$path: no column to $measure"
     }
     set times [table::column $data [lindex $names 0]]
     set last [lsearch -bisect -real -increasing $times $until]
     if {$last < 0} {
         error "$path: no row at or before $until"
     }
-    set crossed [lindex $times 0]
+    set columns {}
     foreach name [lrange $names 1 end] {
-        set values [table::column $data $name]
-        for {set index 1} {$index <= $last} {incr index} {
+        lappend columns [lrange [table::column $data $name] 0 $last]
+    }
+    return [list [lrange $times 0 $last] $columns]
+}
+
+# Last time at or before a limit when any column crossed a level
+proc system::last_crossing {path level until} {
+    lassign [columns $path $until cross] times columns
+    set crossed [lindex $times 0]
+    foreach values $columns {
+        for {set index 1} {$index < [llength $values]} {incr index} {
             set before [expr {[lindex $values [expr {$index - 1}]] > $level}]
             if {[expr {[lindex $values $index] > $level}] != $before} {
                 set crossed [expr {max($crossed, [lindex $times $index])}]
@@ -123,20 +132,9 @@ proc system::last_crossing {path level until} {
 
 # Time after which every column stays within a band of its level at the end
 proc system::settle_time {path band until} {
-    set data [table::load $path]
-    set names [dict get $data names]
-    if {[llength $names] < 2} {
-        error "$path: no column to settle"
-    }
-    set times [table::column $data [lindex $names 0]]
-    set last [lsearch -bisect -real -increasing $times $until]
-    if {$last < 0} {
-        error "$path: no row at or before $until"
-    }
-    set times [lrange $times 0 $last]
+    lassign [columns $path $until settle] times columns
     set settled [lindex $times 0]
-    foreach name [lrange $names 1 end] {
-        set values [lrange [table::column $data $name] 0 $last]
+    foreach values $columns {
         set final [lindex $values end]
         set index 0
         foreach value $values {
