@@ -1,5 +1,7 @@
 # Row benches at the range crossings
 
+source [file join [file dirname [file normalize [info script]]] table.tcl]
+
 namespace eval crossings {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable config signoff/akeril.toml
@@ -391,10 +393,6 @@ proc crossings::figures {text} {
     return $result
 }
 
-proc crossings::is_number {value} {
-    regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value
-}
-
 # Figures that every result shows, with the range's lambda
 proc crossings::shown {bench} {
     set range [string range $bench 4 end]
@@ -429,7 +427,7 @@ proc crossings::judge {bench output status rows} {
     foreach name $wanted {
         if {![dict exists $figures $name]} {
             lappend reasons "the bench printed no $name"
-        } elseif {![is_number [dict get $figures $name]]} {
+        } elseif {![table::is_number [dict get $figures $name]]} {
             lappend reasons "$name = [dict get $figures $name] is not a number"
         }
     }
@@ -437,7 +435,7 @@ proc crossings::judge {bench output status rows} {
     # Hold the figures to the rows
     foreach row $rows {
         set name [dict get $row figure]
-        if {![dict exists $figures $name] || ![is_number [dict get $figures $name]]} {
+        if {![dict exists $figures $name] || ![table::is_number [dict get $figures $name]]} {
             continue
         }
         set value [dict get $figures $name]
