@@ -7,6 +7,7 @@
 CROSSINGS_JOBS = $(if $(filter command line environment,$(origin JOBS)),$(JOBS),2)
 CROSSINGS ?=
 
-# Run row_bright and row_dim at each crossing, results in doc/crossings.rst
-crossings: netlists
+# Run row_bright and row_dim at each crossing through signoff, results in
+# doc/crossings.rst. signoff builds nothing, so the layouts come first.
+crossings: netlists layout
 	tclsh scripts/crossings.tcl -jobs $(CROSSINGS_JOBS) $(CROSSINGS)
