@@ -283,3 +283,35 @@ deck, and so it did with 1e14.
 signoff/akeril.toml now sets rshunt=1e15 for every bench of the whole IP.
 In the fresh-clone sign-off of commit 05dc546 the system bench met every
 part at the three corners.
+
+CPU time of the row's operating points
+--------------------------------------
+
+Most of a row run is operating points. In the fresh-clone sign-off of commit
+05dc546 the trim searches took 9,400 of the 13,000 CPU seconds of the row
+benches, and each search code is one operating point of the whole row of
+about 12,700 equations. The search deck of row_dim at tt, draw 1, code 0,
+from that run was taken apart with ngspice's own counters (``rusage all``)
+and each variant below was run on it alone, schematic netlists:
+
+=========================================  ==============================================
+Variant                                    Result
+=========================================  ==============================================
+Sparse 1.3, as signed off                  189 CPU s (machine loaded)
+KLU                                        98 CPU s: 4,084 Newton iterations, 50 s of
+                                           device load, 16 s of netlist expansion
+KLU without direct Newton (``noopiter``)   96 CPU s
+KLU, fixed gmin steps (``gminsteps=20``)   every method failed, transient fallback
+KLU, source stepping only                  failed, transient fallback
+Code swept by ``dc`` through the bits      every code restarted gmin stepping, no gain
+Every node set from the converged point    same code: 7 iterations but 39 CPU s; next
+                                           code: gmin stepping again, 81 CPU s
+=========================================  ==============================================
+
+Dynamic gmin stepping fails on every row point and true gmin stepping then
+finishes, so an operating point costs about 4,000 iterations whatever the
+start. KLU halves that time, but it failed every stepping method on decks
+where Sparse 1.3 converged (see the extracted row below), and a search
+counts an unsolved code as firing, so KLU cannot replace Sparse 1.3 in the
+searches without a second solve of each unsolved code. The row benches keep
+Sparse 1.3, and cpu_time stays listed.
