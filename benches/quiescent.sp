@@ -3,7 +3,8 @@ Akeril quiescent power
 * mapped logic at transistor level in place of the co-simulation
 .include $ROOT/build/logic/ctrl_hd.spice
 .include $ROOT/spice/ctrl_gates.spice
-.include $ROOT/spice/slice8.spice
+
+* levels above the cells that signoff supplies, the slice among them
 .include $ROOT/spice/row50.spice
 .include $ROOT/spice/stimulator.spice
 .include $ROOT/spice/akeril.spice

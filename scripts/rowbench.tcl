@@ -1,6 +1,7 @@
 # Row bench runner
 
 source [file join [file dirname [file normalize [info script]]] edges.tcl]
+source [file join [file dirname [file normalize [info script]]] rownames.tcl]
 
 namespace eval rowbench {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -30,6 +31,9 @@ namespace eval rowbench {
 
     # CPU seconds of each ngspice run, by name
     variable cpu {}
+
+    # Cells of the run, read once from the netlist that signoff gives
+    variable cells {}
 }
 
 # Read a variable that signoff sets for a command bench
@@ -124,22 +128,20 @@ proc rowbench::currents {scene lit unlit pixels} {
     return $result
 }
 
-# Instance path of a pixel in row50
-proc rowbench::pixel_path {prefix pixel} {
-    if {![string is integer -strict $pixel] || $pixel < 1 || $pixel > 50} {
-        error "pixel $pixel outside 1 to 50"
+# Cells of the run and their names, the slice extracted or schematic
+#
+# The row above the slice comes from spice/, and the slice itself only from
+# the netlist, so that no deck defines it twice.
+proc rowbench::cells {} {
+    variable cells
+    variable root
+    if {![llength $cells]} {
+        set text [rownames::unique [slurp [env SIGNOFF_NETLIST]]]
+        set view [rownames::view $text [slurp [file join $root spice slice8.spice]]]
+        set cells [dict create text $text view $view]
+        puts "slices: [expr {[dict get $view flat] ? "extracted" : "schematic"}]"
     }
-    if {$pixel > 48} {
-        return $prefix.xp$pixel
-    }
-    set slice [expr {($pixel - 1) / 8 + 1}]
-    set place [expr {($pixel - 1) % 8 + 1}]
-    return $prefix.xs$slice.xp$place
-}
-
-# Device of a kit transistor inside a pixel, as ngspice names it
-proc rowbench::device {prefix pixel name kind} {
-    return "@m.[pixel_path $prefix $pixel].$name.msky130_fd_pr__$kind"
+    return $cells
 }
 
 # Header with the temperature and supply replaced
@@ -224,23 +226,37 @@ proc rowbench::lambda_figures {log} {
         [lambda [expr {$inject30 - $vertical30}] [expr {$inject29 - $vertical29}]]]
 }
 
-# Mp3 and Mv currents of the boundary pixels, saved in a transient
-proc rowbench::lambda_vectors {prefix} {
-    set vectors {}
+# Drain currents of Mp3 and Mv in the boundary pixels, each a list of units
+#
+# An extracted slice splits a device into its fingers and array units,
+# whose currents add up to the schematic device's.
+proc rowbench::lambda_currents {view prefix} {
+    set currents {}
     foreach pixel {20 21 29 30} {
-        lappend vectors "[device $prefix $pixel xmp3 pfet_01v8]\[id\]" \
-            "[device $prefix $pixel xmv pfet_01v8]\[id\]"
+        foreach device {xmp3 xmv} {
+            set units {}
+            foreach unit [rownames::units $view $prefix $pixel $device] {
+                lappend units "$unit\[id\]"
+            }
+            lappend currents $units
+        }
     }
-    return $vectors
+    return $currents
+}
+
+# Vectors of those currents, saved in a transient
+proc rowbench::lambda_vectors {view prefix} {
+    concat {*}[lambda_currents $view $prefix]
 }
 
 # Control lines that print those currents at the operating point
-proc rowbench::lambda_lines {prefix} {
+proc rowbench::lambda_lines {view prefix} {
     set lines {}
     set names {}
     set index 0
-    foreach vector [lambda_vectors $prefix] {
-        lappend lines "let current$index = $vector" "let start$index = current$index\[0\]"
+    foreach units [lambda_currents $view $prefix] {
+        lappend lines "let current$index = [join $units { + }]" \
+            "let start$index = current$index\[0\]"
         lappend names "\$&start$index"
         incr index
     }
@@ -249,12 +265,15 @@ proc rowbench::lambda_lines {prefix} {
 }
 
 # Control lines that print the threshold shift of Mp2 in a few pixels
-proc rowbench::draw_lines {prefix} {
+#
+# In an extracted slice the first unit of Mp2 stands for the device.
+proc rowbench::draw_lines {view prefix} {
     variable draw_pixels
     set lines {}
     set names {}
     foreach pixel $draw_pixels {
-        lappend lines "let draw$pixel = [device $prefix $pixel xmp2 pfet_01v8]\[delvto\]"
+        set unit [lindex [rownames::units $view $prefix $pixel xmp2] 0]
+        lappend lines "let draw$pixel = $unit\[delvto\]"
         lappend names "\$&draw$pixel"
     }
     lappend lines "echo \"draw_delvto = [join $names]\""
@@ -280,12 +299,33 @@ proc rowbench::same_draw {logs} {
     return $reference
 }
 
+# Whether signoff runs this bench on a mismatch sample
+proc rowbench::seeded {} {
+    expr {[info exists ::env(SIGNOFF_SEED)] && $::env(SIGNOFF_SEED) ne ""}
+}
+
+# Threshold shifts of a mismatch run, each checked to be drawn
+#
+# A unit that the kit's mismatch models missed keeps a shift of exactly 0.
+proc rowbench::drawn {shifts} {
+    variable draw_pixels
+    foreach pixel $draw_pixels shift $shifts {
+        if {$pixel eq "" || $shift eq ""} {
+            error "[llength $shifts] shifts for the pixels $draw_pixels"
+        }
+        if {$shift == 0} {
+            error "Mp2 of pixel $pixel has no threshold shift in a mismatch run"
+        }
+    }
+    return $shifts
+}
+
 # Control lines of the operating-point search
 #
 # The hysteresis stage is a latch that an operating point can leave
 # metastable, so each pixel is judged by O1 against half the supply. O1 is a
 # plain function of B. The loop stops at the first quiet code.
-proc rowbench::search_lines {prefix sources trims supply} {
+proc rowbench::search_lines {view prefix sources trims supply} {
     variable last_code
     set half [expr {0.5 * $supply}]
     set levels {}
@@ -305,7 +345,7 @@ proc rowbench::search_lines {prefix sources trims supply} {
         }
         lappend lines "op"
         for {set pixel 1} {$pixel <= 50} {incr pixel} {
-            lappend lines "let o1_$pixel = v([pixel_path $prefix $pixel].o1)"
+            lappend lines "let o1_$pixel = v([rownames::node $view $prefix $pixel o1])"
         }
         set names {}
         set bit 0
@@ -419,6 +459,27 @@ proc rowbench::simulate {name text} {
     return $output
 }
 
+# Run a bar deck with KLU, and again with Sparse 1.3 where its operating point fell back
+#
+# On the row with six extracted slices KLU is two to three times faster
+# (one operating point of the bright bar: 159 s against 332 s). On the dim
+# bar without mismatch at tt it failed every stepping method where Sparse
+# 1.3 converged, and ngspice then takes its transient fallback in place of
+# the operating point. Searches take no second run, because an unsolved code
+# is not quiet (see trim_rule). At code 0 of a search KLU fell back on some
+# draws, and Sparse 1.3 on the one draw tried, after 18 CPU minutes.
+proc rowbench::solve {name text} {
+    if {[regsub -all -line {^option klu$} $text {option sparse} sparse] != 1} {
+        error "deck $name does not select KLU on exactly one line"
+    }
+    set log [simulate $name $text]
+    if {[fallbacks $log]} {
+        puts "$name: KLU fell back to a transient operating point, running again with Sparse 1.3"
+        set log [simulate ${name}_sparse $sparse]
+    }
+    return $log
+}
+
 # Print the fire count of each code of a search
 proc rowbench::print_counts {prefix counts} {
     set code 0
@@ -451,11 +512,8 @@ proc rowbench::deck {title header currents setting code control options} {
     variable root
     variable noise_rms
     variable noise_step
-    set lines [list "* $title" $header]
-    lappend lines [slurp [env SIGNOFF_NETLIST]]
-    foreach name {slice8 row50} {
-        lappend lines [slurp [file join $root spice $name.spice]]
-    }
+    set lines [list "* $title" $header [dict get [cells] text] \
+        [slurp [file join $root spice row50.spice]]]
 
     # Supplies and references
     lappend lines "vsupply vpwr 0 {vdd}" \
@@ -503,19 +561,19 @@ proc rowbench::deck {title header currents setting code control options} {
     if {[dict exists $options save] && [llength [dict get $options save]]} {
         lappend lines ".save [join [dict get $options save]]"
     }
-    lappend lines ".control" "set num_threads=1" {*}$control ".endc" ".end"
+    lappend lines ".control" "set num_threads=1" "option klu" {*}$control ".endc" ".end"
     return [join $lines \n]
 }
 
 # Operating-point search under uniform light, one run
 proc rowbench::search {setting temp name} {
     variable search_vdd
-    variable last_code
     set header [retarget [slurp [env SIGNOFF_HEADER]] $temp $search_vdd]
     set lit [dict get $setting lit]
-    set control [search_lines xrow {vtrim0 vtrim1 vtrim2 vtrim3} {trim0 trim1 trim2 trim3} \
-        $search_vdd]
-    lappend control {*}[draw_lines xrow]
+    set view [dict get [cells] view]
+    set control [search_lines $view xrow {vtrim0 vtrim1 vtrim2 vtrim3} \
+        {trim0 trim1 trim2 trim3} $search_vdd]
+    lappend control {*}[draw_lines $view xrow]
     set text [deck "row trim search at $temp C" $header [currents uniform $lit $lit 50] \
         $setting 0 $control {}]
     set log [simulate $name $text]
@@ -539,13 +597,14 @@ proc rowbench::scene {setting code window options} {
     if {[dict exists $options noise]} {
         set tmax [expr {min($tmax, $noise_step)}]
     }
+    set view [dict get [cells] view]
     set control [list "tran $tmax $window 0 $tmax" \
-        {*}[lambda_lines xrow] {*}[draw_lines xrow] \
+        {*}[lambda_lines $view xrow] {*}[draw_lines $view xrow] \
         "set wr_singlescale" "set wr_vecnames" \
         "wrdata scene.edges.txt $vectors"]
-    dict set options save [list {*}$vectors {*}[lambda_vectors xrow]]
+    dict set options save [list {*}$vectors {*}[lambda_vectors $view xrow]]
     set currents [currents bar [dict get $setting lit] [dict get $setting unlit] 50]
-    set log [simulate scene [deck "row scene" $header $currents $setting $code $control $options]]
+    set log [solve scene [deck "row scene" $header $currents $setting $code $control $options]]
     if {[fallbacks $log]} {
         error "the scene's operating point came from the transient fallback, not from DC"
     }
@@ -617,8 +676,11 @@ proc rowbench::main {argv} {
     puts "lambda_$range = [format %.3f $left]"
     puts "lambda_${range}_right = [format %.3f $right]"
 
-    # Show that every run drew the same sample
+    # Show that every run drew the same sample, mismatch in the slices too
     set draw [same_draw $logs]
+    if {[seeded]} {
+        drawn $draw
+    }
     puts "draw_mp2_30_mv = [format %.3f [expr {1000.0 * [lindex $draw 1]}]]"
     report_cpu
 

@@ -205,10 +205,8 @@ proc system::deck {title header currents setting options} {
     if {[dict exists $options reltol]} {
         lappend lines ".option reltol=[dict get $options reltol]"
     }
-    lappend lines [rowbench::slurp [rowbench::env SIGNOFF_NETLIST]]
-    foreach name {slice8 row50} {
-        lappend lines [rowbench::slurp [file join $root spice $name.spice]]
-    }
+    lappend lines [dict get [rowbench::cells] text] \
+        [rowbench::slurp [file join $root spice row50.spice]]
     set static [dict exists $options static]
     lappend lines [ctrl_text [rowbench::slurp [file join $root spice ctrl.spice]] $root $static]
     foreach name {stimulator akeril} {
@@ -256,7 +254,10 @@ proc system::deck {title header currents setting options} {
     if {[dict exists $options save] && [llength [dict get $options save]]} {
         lappend lines ".save [join [dict get $options save]]"
     }
-    lappend lines ".control" "set num_threads=1" {*}[dict get $options control] ".endc" ".end"
+
+    # Solve with KLU, and with Sparse 1.3 where rowbench::solve runs a deck again
+    lappend lines ".control" "set num_threads=1" "option klu" {*}[dict get $options control] \
+        ".endc" ".end"
     return [join $lines \n]
 }
 
@@ -277,11 +278,12 @@ proc system::logic_search {range} {
     set supply [rowbench::env SIGNOFF_VDD]
     set tmax [dict get $setting tmax]
     set stop [dict get $search_stops $range]
+    set view [dict get [rowbench::cells] view]
     set control [list \
         "stop when v(done_late) > [expr {0.5 * $supply}]" \
         "stop when v(fail_late) > [expr {0.5 * $supply}]" \
         "tran $tmax $stop 0 $tmax" \
-        {*}[rowbench::draw_lines xtop.xrow] \
+        {*}[rowbench::draw_lines $view xtop.xrow] \
         "let last = length(time) - 1" \
         "let search_end = time\[last\]" \
         "echo \"search_s = \$&search_end\"" \
@@ -320,10 +322,11 @@ proc system::op_search {range} {
     set setting [dict get $rowbench::ranges $range]
     set header [rowbench::slurp [rowbench::env SIGNOFF_HEADER]]
     set supply [rowbench::env SIGNOFF_VDD]
-    set control [rowbench::search_lines xtop.xrow \
+    set view [dict get [rowbench::cells] view]
+    set control [rowbench::search_lines $view xtop.xrow \
         {vtrim_in0 vtrim_in1 vtrim_in2 vtrim_in3} \
         {xtop.trim0 xtop.trim1 xtop.trim2 xtop.trim3} $supply]
-    lappend control {*}[rowbench::draw_lines xtop.xrow]
+    lappend control {*}[rowbench::draw_lines $view xtop.xrow]
     set options [dict create static 1 inputs [idle_inputs] control $control reset "dc {vdd}"]
     set lit [dict get $setting lit]
     set text [deck "operating-point trim search" $header \
@@ -353,7 +356,7 @@ proc system::bar_levels {range} {
     }
     lappend control "echo \"photoreceptor_levels = [join $names]\""
     set currents [rowbench::currents bar [dict get $setting lit] [dict get $setting unlit] 50]
-    set log [rowbench::simulate ${range}_bar_levels \
+    set log [rowbench::solve ${range}_bar_levels \
         [rowbench::deck "$range bar on the row alone" $header $currents $setting 15 $control {}]]
     if {[rowbench::fallbacks $log]} {
         error "the $range bar on the row alone has no DC operating point"
@@ -386,6 +389,7 @@ proc system::pattern {range code options} {
     variable load_end
     set setting [dict get $rowbench::ranges $range]
     set header [rowbench::slurp [rowbench::env SIGNOFF_HEADER]]
+    set view [dict get [rowbench::cells] view]
     set from [dict get $windows $range from]
     set to [dict get $windows $range to]
     set tmax [dict get $setting tmax]
@@ -396,14 +400,14 @@ proc system::pattern {range code options} {
     }
     set settle {}
     foreach pixel {20 21 29 30} {
-        lappend settle v([rowbench::pixel_path xtop.xrow $pixel].b)
+        lappend settle v([rownames::node $view xtop.xrow $pixel b])
     }
     set photoreceptors {}
     for {set pixel 1} {$pixel <= 50} {incr pixel} {
         lappend photoreceptors v(pd$pixel)
     }
     set control [list "tran $tmax $stop 0 $tmax" \
-        {*}[rowbench::draw_lines xtop.xrow] \
+        {*}[rowbench::draw_lines $view xtop.xrow] \
         "set wr_singlescale" "set wr_vecnames" \
         "wrdata ${range}_pattern.edges.txt $vectors" \
         "wrdata ${range}_pattern.b.txt $settle" \
@@ -516,7 +520,10 @@ proc system::main {} {
     puts "dim_b_settle_ms = [format %.2f [expr {1000.0 * [dict get $figures settle]}]]"
 
     # Report the edge maps, the parts and the count
-    rowbench::same_draw $logs
+    set draw [rowbench::same_draw $logs]
+    if {[rowbench::seeded]} {
+        rowbench::drawn $draw
+    }
     puts "edge map, bright: $bright_map"
     puts "edge map, dim:    $dim_map"
     dict for {name value} $parts {

@@ -33,6 +33,9 @@ proc window::threshold {net smoothed} {
 }
 
 # Bar deck with every B held at the trip
+#
+# The slice here is always the schematic one from spice/, because the case
+# runs outside signoff on the leaf netlists, so every figure is schematic.
 proc window::deck {corner range} {
     variable levels
     variable dark_current
@@ -120,7 +123,7 @@ proc window::main {argv} {
     set corners [expr {[llength $argv] ? $argv : [dict keys $::case::corners]}]
     foreach corner $corners {
         foreach range {bright dim} {
-            puts "running the $range window at $corner"
+            puts "running the $range window at $corner on the schematic"
             set dir [file join $::case::root build cases pixel_window $corner]
             set log [case::simulate $dir $range [deck $corner $range]]
             dict for {name value} [figures [currents $log]] {

@@ -107,20 +107,6 @@ test scene-5 {an unknown scene is an error} -body {
     rowbench::currents spots 1 0 50
 } -returnCodes error -match glob -result {*unknown scene*}
 
-test pixel-path-1 {pixels 1 to 48 sit in slices of eight} {
-    list [rowbench::pixel_path xrow 1] [rowbench::pixel_path xrow 8] \
-        [rowbench::pixel_path xrow 9] [rowbench::pixel_path xrow 30] \
-        [rowbench::pixel_path xtop.xrow 48]
-} {xrow.xs1.xp1 xrow.xs1.xp8 xrow.xs2.xp1 xrow.xs4.xp6 xtop.xrow.xs6.xp8}
-
-test pixel-path-2 {pixels 49 and 50 stand alone} {
-    list [rowbench::pixel_path xrow 49] [rowbench::pixel_path xrow 50]
-} {xrow.xp49 xrow.xp50}
-
-test pixel-path-3 {a pixel outside the row is an error} -body {
-    rowbench::pixel_path xrow 51
-} -returnCodes error -match glob -result {*outside 1 to 50*}
-
 # Search rule: first quiet code plus one, at most 15
 test trim-rule-1 {the first quiet code plus one is stored} {
     rowbench::trim_rule {5 3 0}
@@ -229,12 +215,101 @@ test fallbacks-1 {transient fallbacks are counted} {
         [rowbench::fallbacks "Note: Dynamic gmin stepping completed\n"]
 } {2 0}
 
+# Views of a row: the slices as schematic, or extracted with Mp2 in places
+# 4 to 6 and Mp3 and Mv there in two units each, Magic's drain and source
+# exchanged on the second (pixels 20, 21, 29 and 30 are places 4, 5, 5, 6)
+set pixel {
+.subckt pixel PD H HR VDD VSS
+XMp2 ISO PD VDD VDD sky130_fd_pr__pfet_01v8 L=16 W=8 nf=2 mult=1 m=1
+XMp3 H PD VDD VDD sky130_fd_pr__pfet_01v8 L=16 W=8 nf=2 mult=1 m=1
+XMv S VDD H VDD sky130_fd_pr__pfet_01v8 L=16 W=8 nf=1 mult=1 m=1
+.ends
+}
+
+proc slice {body} {
+    set ports {}
+    for {set place 1} {$place <= 8} {incr place} {
+        lappend ports PD$place
+    }
+    return ".subckt slice8 [join $ports] HL HR VDD VSS\n$body\n.ends\n"
+}
+
+proc schematic_slice {} {
+    set lines {}
+    for {set place 1} {$place <= 8} {incr place} {
+        set left [expr {$place == 1 ? "HL" : "h$place"}]
+        set right [expr {$place == 8 ? "HR" : "h[expr {$place + 1}]"}]
+        lappend lines "xp$place PD$place $left $right VDD VSS pixel"
+    }
+    slice [join $lines \n]
+}
+
+set schematic_view [rownames::view "[schematic_slice]\n$pixel" [schematic_slice]]
+
+proc flat_slice {} {
+    set lines {}
+    set unit 0
+    foreach place {4 5 6} {
+        foreach {drain gate source} [list xp${place}_iso PD$place VDD h$place PD$place VDD \
+                xp${place}_s VDD h$place] {
+            lappend lines "X[incr unit] $drain $gate $source VDD sky130_fd_pr__pfet_01v8 w=4 l=16" \
+                "X[incr unit] $source $gate $drain VDD sky130_fd_pr__pfet_01v8 w=4 l=16"
+        }
+    }
+    slice [join $lines \n]
+}
+
+set flat_view [rownames::view "[flat_slice]\n$pixel" [schematic_slice]]
+
+test lambda-lines-1 {a schematic pixel's current is its device's} {
+    lindex [rowbench::lambda_lines $schematic_view xrow] 0
+} {let current0 = @m.xrow.xs3.xp4.xmp3.msky130_fd_pr__pfet_01v8[id]}
+
+test lambda-lines-2 {an extracted pixel's current adds up its units} {
+    lmap units [lrange [rowbench::lambda_currents $flat_view xrow] 0 1] {join $units}
+} {{@m.xrow.xs3.x3.msky130_fd_pr__pfet_01v8[id] @m.xrow.xs3.x4.msky130_fd_pr__pfet_01v8[id]} {@m.xrow.xs3.x5.msky130_fd_pr__pfet_01v8[id] @m.xrow.xs3.x6.msky130_fd_pr__pfet_01v8[id]}}
+
+test lambda-lines-3 {each current is one sum, and every unit is saved} {
+    set lines [rowbench::lambda_lines $flat_view xrow]
+    list [lindex $lines 0] [llength [rowbench::lambda_vectors $flat_view xrow]] \
+        [join [lindex [rowbench::lambda_currents $flat_view xrow] end]]
+} {{let current0 = @m.xrow.xs3.x3.msky130_fd_pr__pfet_01v8[id] + @m.xrow.xs3.x4.msky130_fd_pr__pfet_01v8[id]} 16 {@m.xrow.xs4.x17.msky130_fd_pr__pfet_01v8[id] @m.xrow.xs4.x18.msky130_fd_pr__pfet_01v8[id]}}
+
+test draw-lines-1 {the first unit of Mp2 stands for an extracted pixel} -setup {
+    set saved $rowbench::draw_pixels
+    set rowbench::draw_pixels {20 50}
+} -body {
+    rowbench::draw_lines $flat_view xrow
+} -cleanup {
+    set rowbench::draw_pixels $saved
+} -result {{let draw20 = @m.xrow.xs3.x1.msky130_fd_pr__pfet_01v8[delvto]} {let draw50 = @m.xrow.xp50.xmp2.msky130_fd_pr__pfet_01v8[delvto]} {echo "draw_delvto = $&draw20 $&draw50"}}
+
+test drawn-1 {shifts of a mismatch run pass when each was drawn} {
+    rowbench::drawn {1e-3 -2e-4 5e-4}
+} {1e-3 -2e-4 5e-4}
+
+test drawn-2 {a shift of exactly zero fails, wherever it is} -body {
+    list [catch {rowbench::drawn {0 -2e-4 5e-4}} first] [catch {rowbench::drawn {1e-3 -2e-4 0.0}} last] \
+        $first $last
+} -result {1 1 {Mp2 of pixel 1 has no threshold shift in a mismatch run} {Mp2 of pixel 50 has no threshold shift in a mismatch run}}
+
+test drawn-3 {a missing shift is an error} -body {
+    rowbench::drawn {1e-3 -2e-4}
+} -returnCodes error -match glob -result {*2 shifts for the pixels 1 30 50*}
+
 test search-lines-1 {each code sets its bits on the sources, then stops once quiet} -body {
-    set lines [rowbench::search_lines xrow {va vb vc vd} {ta tb tc td} 1.8]
+    set lines [rowbench::search_lines $schematic_view xrow {va vb vc vd} {ta tb tc td} 1.8]
     set start [lsearch -exact $lines "alter va dc = 1.8"]
     list [lrange $lines $start [expr {$start + 3}]] [lindex $lines 0] \
         [llength [lsearch -all -exact $lines op]] [lsearch -inline -glob $lines {let fired = *}]
 } -match glob -result {{{alter va dc = 1.8} {alter vb dc = 0} {alter vc dc = 0} {alter vd dc = 0}} {set quiet = 0} 16 {let fired = (o1_1 lt 0.9)+(o1_2 lt 0.9)+*+(o1_50 lt 0.9)}}
+
+test search-lines-2 {O1 is read by the slice's own names} {
+    set schematic [rowbench::search_lines $schematic_view xrow {va vb vc vd} {ta tb tc td} 1.8]
+    set flat [rowbench::search_lines $flat_view xtop.xrow {va vb vc vd} {ta tb tc td} 1.8]
+    list [lsearch -inline -glob $schematic {let o1_20 = *}] [lsearch -inline -glob $flat {let o1_20 = *}] \
+        [lsearch -inline -glob $flat {let o1_49 = *}]
+} {{let o1_20 = v(xrow.xs3.xp4.o1)} {let o1_20 = v(xtop.xrow.xs3.xp4_o1)} {let o1_49 = v(xtop.xrow.xp49.o1)}}
 
 # Lambda: an ideal chain with g_lat = lambda^2 g_vert, lit on 20 to 30
 proc chain {lambda lit unlit} {
@@ -324,6 +399,70 @@ test same-draw-2 {a run with another draw is an error} -body {
 test same-draw-3 {a run that printed no shift is an error} -body {
     rowbench::same_draw [list a "draw_delvto = 1e-3 -2e-4 5e-4\n" b ""]
 } -returnCodes error -match glob -result {*printed no draw_delvto*}
+
+# Solver retry, with ngspice replaced by canned logs
+proc with_runs {logs body} {
+    set ::canned $logs
+    set ::runs {}
+    rename rowbench::simulate real_simulate
+    proc rowbench::simulate {name text} {
+        lappend ::runs $name [regexp -inline -line {^option \S+$} $text]
+        set log [lindex $::canned 0]
+        set ::canned [lrange $::canned 1 end]
+        return $log
+    }
+    try {
+        set log [uplevel 1 $body]
+    } finally {
+        rename rowbench::simulate {}
+        rename real_simulate rowbench::simulate
+    }
+    list $log $::runs
+}
+
+set fallback "Note: Transient op started\nNote: Transient op finished successfully\n"
+
+test solve-1 {a deck that converges with KLU runs once} {
+    with_runs [list "x = 1\n"] {rowbench::solve search "* deck\n.control\noption klu\nop\n.endc"}
+} {{x = 1
+} {search {{option klu}}}}
+
+test solve-2 {a transient fallback with KLU runs the deck again with Sparse 1.3} {
+    with_runs [list "${fallback}x = 1\n" "x = 2\n"] {
+        rowbench::solve scene "* deck\n.control\noption klu\ntran 1u 1m\n.endc"
+    }
+} {{x = 2
+} {scene {{option klu}} scene_sparse {{option sparse}}}}
+
+test solve-3 {a deck that selects no solver is an error} -body {
+    rowbench::solve search "* deck\n.control\nop\n.endc"
+} -returnCodes error -match glob -result {*does not select KLU on exactly one line*}
+
+# Searches with canned logs: a fallback leaves its code unsolved
+proc search_runs {temp first} {
+    set header [makeFile ".temp 10\n.param vdd=1.62\n" header.spice]
+    set saved [list [array get ::env SIGNOFF_HEADER] $rowbench::cells]
+    set ::env(SIGNOFF_HEADER) $header
+    set rowbench::cells [dict create text "" view $::schematic_view]
+    try {
+        with_runs [list "$first[search_log {0 {20} 1 {}}]" [search_log {0 {} }]] {
+            dict get [rowbench::search [dict get $rowbench::ranges dim] $temp search_x] counts
+        }
+    } finally {
+        lassign $saved variables rowbench::cells
+        unset -nocomplain ::env(SIGNOFF_HEADER)
+        array set ::env $variables
+        removeFile header.spice
+    }
+}
+
+test search-1 {a search that converges runs once} {
+    search_runs 37 ""
+} {{1 0} {search_x {{option klu}}}}
+
+test search-2 {a search whose code 0 fell back counts it unsolved, in one run} {
+    list [search_runs 37 $fallback] [search_runs 10 $fallback]
+} {{{unsolved 0} {search_x {{option klu}}}} {{unsolved 0} {search_x {{option klu}}}}}
 
 # CPU time from the shell's times
 test cpu-1 {children's user and system time are added} {
