@@ -5,7 +5,7 @@ LAYOUT_MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 LAYOUT_PROPS := $(PDK_ROOT)/$(PDK)/libs.tech/klayout/tech/$(PDK).lyp
 PYTHON_EXE ?= python3
 
-.PHONY: layout layout-check layout-png
+.PHONY: layout layout-check layout-png extracted
 
 # Draw the slice and the bias generator in every build, since their sign-off reads the drawings
 all: layout
@@ -51,6 +51,24 @@ $(LAYOUT_BUILD)/vfgen_lvs.spice: $(BUILD)/schematic/vfgen.spice
 	awk '/^[Cc]w[0-9]+ / { dropped++; next } { print } \
 	  END { if (!dropped) { print "no wire loads found in $<" > "/dev/stderr"; exit 1 } }' $< > $@.tmp
 	mv $@.tmp $@
+
+# Merge the extracted slice and bias generator into one device a group
+#
+# Magic writes every finger and array unit as its own transistor, which
+# made the row 3.6 times as large as its schematic. Units that share all
+# four terminals and their size become one device with mult and m, as the
+# schematic writes them, and every wiring capacitor stays.
+EXTRACTED_BUILD := $(BUILD)/extracted
+all: extracted
+extracted: $(EXTRACTED_BUILD)/slice8_merged.spice $(EXTRACTED_BUILD)/vfgen_merged.spice
+
+$(EXTRACTED_BUILD)/slice8.spice $(EXTRACTED_BUILD)/vfgen.spice &: $(LAYOUT_BUILD)/slice8.gds \
+  $(LAYOUT_BUILD)/pixel_lvs.spice $(LAYOUT_BUILD)/vfgen.gds $(LAYOUT_BUILD)/vfgen_lvs.spice \
+  spice/slice8.spice signoff/slice8.toml
+	signoff extract signoff/slice8.toml slice8 vfgen
+
+$(EXTRACTED_BUILD)/%_merged.spice: $(EXTRACTED_BUILD)/%.spice scripts/merge_units.tcl
+	tclsh scripts/merge_units.tcl $< $@
 
 # Run DRC, LVS and the extraction on the slice and the bias generator
 layout-check: layout

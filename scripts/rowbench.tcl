@@ -459,27 +459,6 @@ proc rowbench::simulate {name text} {
     return $output
 }
 
-# Run a bar deck with KLU, and again with Sparse 1.3 where its operating point fell back
-#
-# On the row with six extracted slices KLU is two to three times faster
-# (one operating point of the bright bar: 159 s against 332 s). On the dim
-# bar without mismatch at tt it failed every stepping method where Sparse
-# 1.3 converged, and ngspice then takes its transient fallback in place of
-# the operating point. Searches take no second run, because an unsolved code
-# is not quiet (see trim_rule). At code 0 of a search KLU fell back on some
-# draws, and Sparse 1.3 on the one draw tried, after 18 CPU minutes.
-proc rowbench::solve {name text} {
-    if {[regsub -all -line {^option klu$} $text {option sparse} sparse] != 1} {
-        error "deck $name does not select KLU on exactly one line"
-    }
-    set log [simulate $name $text]
-    if {[fallbacks $log]} {
-        puts "$name: KLU fell back to a transient operating point, running again with Sparse 1.3"
-        set log [simulate ${name}_sparse $sparse]
-    }
-    return $log
-}
-
 # Print the fire count of each code of a search
 proc rowbench::print_counts {prefix counts} {
     set code 0
@@ -561,7 +540,7 @@ proc rowbench::deck {title header currents setting code control options} {
     if {[dict exists $options save] && [llength [dict get $options save]]} {
         lappend lines ".save [join [dict get $options save]]"
     }
-    lappend lines ".control" "set num_threads=1" "option klu" {*}$control ".endc" ".end"
+    lappend lines ".control" "set num_threads=1" {*}$control ".endc" ".end"
     return [join $lines \n]
 }
 
@@ -604,7 +583,7 @@ proc rowbench::scene {setting code window options} {
         "wrdata scene.edges.txt $vectors"]
     dict set options save [list {*}$vectors {*}[lambda_vectors $view xrow]]
     set currents [currents bar [dict get $setting lit] [dict get $setting unlit] 50]
-    set log [solve scene [deck "row scene" $header $currents $setting $code $control $options]]
+    set log [simulate scene [deck "row scene" $header $currents $setting $code $control $options]]
     if {[fallbacks $log]} {
         error "the scene's operating point came from the transient fallback, not from DC"
     }

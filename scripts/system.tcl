@@ -254,10 +254,7 @@ proc system::deck {title header currents setting options} {
     if {[dict exists $options save] && [llength [dict get $options save]]} {
         lappend lines ".save [join [dict get $options save]]"
     }
-
-    # Solve with KLU, and with Sparse 1.3 where rowbench::solve runs a deck again
-    lappend lines ".control" "set num_threads=1" "option klu" {*}[dict get $options control] \
-        ".endc" ".end"
+    lappend lines ".control" "set num_threads=1" {*}[dict get $options control] ".endc" ".end"
     return [join $lines \n]
 }
 
@@ -356,7 +353,7 @@ proc system::bar_levels {range} {
     }
     lappend control "echo \"photoreceptor_levels = [join $names]\""
     set currents [rowbench::currents bar [dict get $setting lit] [dict get $setting unlit] 50]
-    set log [rowbench::solve ${range}_bar_levels \
+    set log [rowbench::simulate ${range}_bar_levels \
         [rowbench::deck "$range bar on the row alone" $header $currents $setting 15 $control {}]]
     if {[rowbench::fallbacks $log]} {
         error "the $range bar on the row alone has no DC operating point"
