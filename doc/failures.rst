@@ -85,7 +85,26 @@ at 0.25 pA. The shared cascode's source then moved with the trim code, and
 pixel_mirror read a gain of 1.8 at 0.28 pA and 0.91 at 1 pA (tt). The mirror
 devices are now nfet_g5v0d10v5, whose diode stays above 8 UT at 0.25 pA. The
 gain error is now 0.6% at tt and 0.3% at ss_cold. At ff_hot it is 3.4% at
-0.25 pA, which stays listed.
+0.25 pA with every trim unit on N2, which stays listed.
+
+Longer mirror units
+-------------------
+
+At ff_hot the diode N1 sits at only 94 mV (3.4 UT) at 0.25 pA, and the
+thin-oxide cascode diode Mcn1 at about 5 mV, so N2 lands 29 mV (code 15) to
+53 mV (code 0) above N1. Mn1, Mn2 and Mt0 to Mt3 were tried at W 1 um and
+L 16 um (16 um2 a unit, as before) to lift the diode. N1 rose to 158 mV,
+and pixel_mirror read 0.26%, 0.17% and 0.56% at tt, ss_cold and ff_hot. The
+diode rises at every current, though, so at 12.5 nA and ss_cold S came
+within 8 mV of H (43 mV before) and Mv left saturation. The bright bar there
+read lambda 2.76 with the third lit pixel at code 2.10 (``make
+pixel_window``), which gives false pixels at the stored code. W 1 um and
+L 12 um gave 0.91%, lambda 2.30 and code 1.63. A resize moves N1 at every
+current together, and the bright end has no room left, so the units stay at
+W 2 um and L 8 um. A fix needs a lower cascode Vgs at high current or more
+room above S in the bright range. The trial also showed that the case
+measured only code 15. It now measures codes 15 and 0, and at code 0 the
+error at 0.25 pA and ff_hot is 4.9% (1.0% at 1 pA).
 
 A kit model bin at ss_cold
 --------------------------
@@ -311,7 +330,33 @@ Every node set from the converged point    same code: 7 iterations but 39 CPU s;
 Dynamic gmin stepping fails on every row point and true gmin stepping then
 finishes, so an operating point costs about 4,000 iterations whatever the
 start. KLU halves that time, but it failed every stepping method on decks
-where Sparse 1.3 converged (see the extracted row below), and a search
-counts an unsolved code as firing, so KLU cannot replace Sparse 1.3 in the
-searches without a second solve of each unsolved code. The row benches keep
-Sparse 1.3, and cpu_time stays listed.
+where Sparse 1.3 converged, and a search counts an unsolved code as firing.
+The decks therefore run with KLU and again with Sparse 1.3 wherever a point
+fell back (see the extracted row below), and cpu_time stays listed.
+
+Extracted slices in the row
+---------------------------
+
+Magic writes every finger and every array unit of the drawn slice as its own
+transistor, so the extracted slice held 936 transistors against the 360 of
+its schematic, and the bias generator 423 against 34. The first row runs on
+those netlists (``signoff sim signoff/akeril.toml``, tt) were too slow and
+too fragile for sign-off. On the pixel before the trim steering a row_dim
+draw took 13 to 19 CPU minutes and system 37. On the steered pixel one
+search took 4 to 9 CPU minutes, KLU left code 0 of a bright search unsolved,
+and the dim bar without mismatch failed every stepping method with KLU and
+with Sparse 1.3, so the run overran its 30 minutes.
+
+Fix: ``make extracted`` takes Magic's netlists from ``signoff extract`` and
+merges the units that share all four terminals and their size into one
+device with mult and m, as the schematic writes them
+(``scripts/merge_units.tcl``). Every wiring capacitor stays. The kit scales
+a device's mismatch by one over the square root of mult, so a merged device
+draws as the schematic device does. The slice then holds 362 devices and the
+bias generator 34, and the configuration simulates these netlists. Every
+deck now solves with KLU and runs again with Sparse 1.3 where an operating
+point fell back to a transient, because KLU was two to four times faster on
+the merged row but failed on the bright searches at tt. On the merged row at
+tt, draw 1, row_bright took 9.7 CPU minutes (18 to 20 on the schematic with
+Sparse 1.3 alone) and row_dim with Sparse 1.3 alone 19, both with 0 px of
+boundary error and no false pixel.

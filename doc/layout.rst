@@ -141,6 +141,22 @@ whole run above, on the slice with its trim steering, it gave wrong_px = 0
 at tt, ss_cold and ff_hot on three draws each, with stored codes of 2
 (bright) and 1 or 2 (dim).
 
+The slice in the row
+--------------------
+
+The whole IP's configuration simulates six drawn slices in the row, with
+pixels 49 and 50 from the schematic, and the drawn bias generator. Magic
+extracts every finger and array unit as a transistor of its own (936 in the
+slice, 423 in the bias generator), which would make the row's operating
+points two to three times as slow. ``make extracted``
+therefore takes the netlists that ``signoff extract`` writes and merges the
+units that share all four terminals and their size into one device with
+mult and m (362 devices in the slice, 34 in the bias generator), keeping
+every wiring capacitor. The generated files are build/extracted/slice8_merged.spice
+and build/extracted/vfgen_merged.spice, which signoff/akeril.toml names as
+the extracted views. signoff/slice8.toml keeps Magic's own netlists, so its
+LVS check and slice_edge see the units as drawn.
+
 Redrawing the slice
 -------------------
 

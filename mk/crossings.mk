@@ -8,6 +8,7 @@ CROSSINGS_JOBS = $(if $(filter command line environment,$(origin JOBS)),$(JOBS),
 CROSSINGS ?=
 
 # Run row_bright and row_dim at each crossing through signoff, results in
-# doc/crossings.rst. signoff builds nothing, so the layouts come first.
-crossings: netlists layout
+# doc/crossings.rst. signoff builds nothing, so the layouts and the merged
+# extractions come first.
+crossings: netlists layout extracted
 	tclsh scripts/crossings.tcl -jobs $(CROSSINGS_JOBS) $(CROSSINGS)

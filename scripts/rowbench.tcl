@@ -459,6 +459,24 @@ proc rowbench::simulate {name text} {
     return $output
 }
 
+# Run a deck with KLU, and again with Sparse 1.3 where an operating point fell back
+#
+# KLU solves the row's operating points three to four times faster, but on
+# some decks every stepping method fails with it where Sparse 1.3 converges,
+# and ngspice then takes its transient fallback. A search would count such a
+# code as firing, so every deck with a fallback runs again with Sparse 1.3.
+proc rowbench::solve {name text} {
+    if {[regsub -all -line {^option klu$} $text {option sparse} sparse] != 1} {
+        error "deck $name does not select KLU on exactly one line"
+    }
+    set log [simulate $name $text]
+    if {[fallbacks $log]} {
+        puts "$name: KLU fell back to a transient operating point, running again with Sparse 1.3"
+        set log [simulate ${name}_sparse $sparse]
+    }
+    return $log
+}
+
 # Print the fire count of each code of a search
 proc rowbench::print_counts {prefix counts} {
     set code 0
@@ -540,7 +558,7 @@ proc rowbench::deck {title header currents setting code control options} {
     if {[dict exists $options save] && [llength [dict get $options save]]} {
         lappend lines ".save [join [dict get $options save]]"
     }
-    lappend lines ".control" "set num_threads=1" {*}$control ".endc" ".end"
+    lappend lines ".control" "set num_threads=1" "option klu" {*}$control ".endc" ".end"
     return [join $lines \n]
 }
 
@@ -555,7 +573,7 @@ proc rowbench::search {setting temp name} {
     lappend control {*}[draw_lines $view xrow]
     set text [deck "row trim search at $temp C" $header [currents uniform $lit $lit 50] \
         $setting 0 $control {}]
-    set log [simulate $name $text]
+    set log [solve $name $text]
     set counts [search_counts $log $search_vdd]
     set result [trim_rule $counts]
     dict set result counts $counts
@@ -583,7 +601,7 @@ proc rowbench::scene {setting code window options} {
         "wrdata scene.edges.txt $vectors"]
     dict set options save [list {*}$vectors {*}[lambda_vectors $view xrow]]
     set currents [currents bar [dict get $setting lit] [dict get $setting unlit] 50]
-    set log [simulate scene [deck "row scene" $header $currents $setting $code $control $options]]
+    set log [solve scene [deck "row scene" $header $currents $setting $code $control $options]]
     if {[fallbacks $log]} {
         error "the scene's operating point came from the transient fallback, not from DC"
     }

@@ -254,7 +254,13 @@ proc system::deck {title header currents setting options} {
     if {[dict exists $options save] && [llength [dict get $options save]]} {
         lappend lines ".save [join [dict get $options save]]"
     }
-    lappend lines ".control" "set num_threads=1" {*}[dict get $options control] ".endc" ".end"
+
+    # Solve operating points with KLU, which rowbench::solve repeats with
+    # Sparse 1.3 where one fell back. The long transients keep Sparse 1.3,
+    # whose fallback they accept, because a second run would double them.
+    set solver [expr {[dict exists $options klu] ? [list "option klu"] : {}}]
+    lappend lines ".control" "set num_threads=1" {*}$solver {*}[dict get $options control] \
+        ".endc" ".end"
     return [join $lines \n]
 }
 
@@ -324,11 +330,12 @@ proc system::op_search {range} {
         {vtrim_in0 vtrim_in1 vtrim_in2 vtrim_in3} \
         {xtop.trim0 xtop.trim1 xtop.trim2 xtop.trim3} $supply]
     lappend control {*}[rowbench::draw_lines $view xtop.xrow]
-    set options [dict create static 1 inputs [idle_inputs] control $control reset "dc {vdd}"]
+    set options [dict create static 1 inputs [idle_inputs] control $control reset "dc {vdd}" \
+        klu 1]
     set lit [dict get $setting lit]
     set text [deck "operating-point trim search" $header \
         [rowbench::currents uniform $lit $lit 50] $setting $options]
-    set log [rowbench::simulate ${range}_op_search $text]
+    set log [rowbench::solve ${range}_op_search $text]
     set counts [rowbench::search_counts $log $supply]
     set result [rowbench::trim_rule $counts]
     dict set result counts $counts
@@ -353,7 +360,7 @@ proc system::bar_levels {range} {
     }
     lappend control "echo \"photoreceptor_levels = [join $names]\""
     set currents [rowbench::currents bar [dict get $setting lit] [dict get $setting unlit] 50]
-    set log [rowbench::simulate ${range}_bar_levels \
+    set log [rowbench::solve ${range}_bar_levels \
         [rowbench::deck "$range bar on the row alone" $header $currents $setting 15 $control {}]]
     if {[rowbench::fallbacks $log]} {
         error "the $range bar on the row alone has no DC operating point"

@@ -400,7 +400,7 @@ test same-draw-3 {a run that printed no shift is an error} -body {
     rowbench::same_draw [list a "draw_delvto = 1e-3 -2e-4 5e-4\n" b ""]
 } -returnCodes error -match glob -result {*printed no draw_delvto*}
 
-# Runs with ngspice replaced by canned logs
+# Solver retry, with ngspice replaced by canned logs
 proc with_runs {logs body} {
     set ::canned $logs
     set ::runs {}
@@ -422,7 +422,23 @@ proc with_runs {logs body} {
 
 set fallback "Note: Transient op started\nNote: Transient op finished successfully\n"
 
-# Searches with canned logs: a fallback leaves its code unsolved
+test solve-1 {a deck that converges with KLU runs once} {
+    with_runs [list "x = 1\n"] {rowbench::solve search "* deck\n.control\noption klu\nop\n.endc"}
+} {{x = 1
+} {search {{option klu}}}}
+
+test solve-2 {a transient fallback with KLU runs the deck again with Sparse 1.3} {
+    with_runs [list "${fallback}x = 1\n" "x = 2\n"] {
+        rowbench::solve scene "* deck\n.control\noption klu\ntran 1u 1m\n.endc"
+    }
+} {{x = 2
+} {scene {{option klu}} scene_sparse {{option sparse}}}}
+
+test solve-3 {a deck that selects no solver is an error} -body {
+    rowbench::solve search "* deck\n.control\nop\n.endc"
+} -returnCodes error -match glob -result {*does not select KLU on exactly one line*}
+
+# Searches with canned logs: a fallback runs again with Sparse 1.3
 proc search_runs {temp first} {
     set header [makeFile ".temp 10\n.param vdd=1.62\n" header.spice]
     set saved [list [array get ::env SIGNOFF_HEADER] $rowbench::cells]
@@ -442,11 +458,26 @@ proc search_runs {temp first} {
 
 test search-1 {a search that converges runs once} {
     search_runs 37 ""
-} {{1 0} {search_x {}}}
+} {{1 0} {search_x {{option klu}}}}
 
-test search-2 {a search whose code 0 fell back counts it unsolved, in one run} {
+test search-2 {a search whose code 0 fell back with KLU runs again with Sparse 1.3} {
     list [search_runs 37 $fallback] [search_runs 10 $fallback]
-} {{{unsolved 0} {search_x {}}} {{unsolved 0} {search_x {}}}}
+} {{0 {search_x {{option klu}} search_x_sparse {{option sparse}}}} {0 {search_x {{option klu}} search_x_sparse {{option sparse}}}}}
+
+test search-3 {a code that falls back with both solvers stays unsolved} {
+    set ::env(SIGNOFF_HEADER) [makeFile ".temp 37\n.param vdd=1.8\n" header.spice]
+    set saved $rowbench::cells
+    set rowbench::cells [dict create text "" view $::schematic_view]
+    try {
+        with_runs [list "$fallback[search_log {0 {20} 1 {}}]" "$fallback[search_log {0 {20} 1 {}}]"] {
+            dict get [rowbench::search [dict get $rowbench::ranges dim] 37 search_x] counts
+        }
+    } finally {
+        set rowbench::cells $saved
+        unset -nocomplain ::env(SIGNOFF_HEADER)
+        removeFile header.spice
+    }
+} {{unsolved 0} {search_x {{option klu}} search_x_sparse {{option sparse}}}}
 
 # CPU time from the shell's times
 test cpu-1 {children's user and system time are added} {

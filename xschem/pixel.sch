@@ -75,7 +75,7 @@ C {lab_pin.sym} 20 -330 0 0 {name=l29 lab=N1}
 C {lab_pin.sym} 20 -300 0 0 {name=l30 lab=VSS}
 C {lab_pin.sym} -20 -300 0 0 {name=l31 lab=N1}
 C {lab_pin.sym} 20 -270 0 0 {name=l32 lab=VSS}
-T {ten 16 um2 units for 1.5% Mn1/Mn2 matching; thick oxide keeps the diode above 8 UT at 0.25 pA, so the shared cascode costs no accuracy} 60 -330 0 0 0.2 0.2 {}
+T {ten 16 um2 units for 1.5% Mn1/Mn2 matching; thick oxide lifts the diode at 0.25 pA from a few mV to 3.4 UT (ff_hot) to 9.4 UT (ss_cold)} 60 -330 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -450 0 0 {name=Mcn2 W=0.42 L=1 nf=1 mult=10 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -480 0 0 {name=l33 lab=B}
 C {lab_pin.sym} 320 -450 0 0 {name=l34 lab=VSS}

@@ -90,30 +90,24 @@ slower than before the trim steering.
 
 ### Extracted slices in the row
 
-The configuration now simulates the six slices of the row and the bias
-generator as Magic extracts them (capacitance only), the same netlists that
-`signoff/slice8.toml` signs off. Pixels 49 and 50 stay schematic, with the
-pixel's estimated wire loads, because the drawn pixel has no labels of its
-own. The benches find a pixel's net n in slice position K as xpK_n, and a
-pixel device as the sum of its extracted fingers and array units. Every
-finger and unit draws its own mismatch, so draw 1 of the extracted row is
-not the same sample as draw 1 of the schematic row.
+The configuration simulates the six slices of the row and the bias
+generator as drawn and extracted (capacitance only). Pixels 49 and 50 stay
+schematic, with the pixel's estimated wire loads, because the drawn pixel
+has no labels of its own. Magic writes every finger and array unit as its
+own transistor, so `make extracted` merges the units that share all four
+terminals and their size into one device with mult and m and keeps every
+wiring capacitor (doc/layout.rst). The benches find a pixel's net n in
+slice position K as xpK_n. Every deck solves with KLU and runs again with
+Sparse 1.3 where an operating point fell back to a transient.
 
-No whole sign-off has run on the extracted slices yet. These runs of
-`signoff sim signoff/akeril.toml` (2026-12-21) give the extracted figures
-so far, beside the schematic figures of the fresh-clone run above:
+These runs of `signoff sim signoff/akeril.toml` at tt on the merged
+netlists (2026-12-21, draw 1, machine shared with other runs) came before
+the whole sign-off:
 
-| Bench and corner | Extracted slices and bias generator | Schematic | CPU minutes a run, extracted |
-|---|---|---|---|
-| row_dim at tt, 3 draws | boundary error 0 px and no false pixel in all 3, stored code 2 | boundary missed in draw 1 | 13 to 19 |
-| row_noise at tt, 2 draws | no false pixel and no missed boundary in both | boundary B1 missed in draw 1 | 8.5 to 10.5 |
-| row_bright at ss_cold, 2 draws | boundary error 0 px and no false pixel in both, stored code 2 | 0 px and no false pixel, stored code 2 | 9.6 to 10.8 |
-| system at tt | 0 failed parts, stored code 1 in both ranges, pair of 268.9 / 269.3 nC | 0 failed parts, pair of 268.9 / 269.3 nC | 37 |
-| quiescent at tt | 7.50 uW | 7.51 uW | 10 |
-
-The row decks solve with KLU, which is two to three times faster than
-Sparse 1.3 on the extracted row. A bar whose operating point falls back to
-a transient with KLU runs again with Sparse 1.3.
+| Bench | Result | CPU minutes |
+|---|---|---|
+| row_bright | boundary error 0 px, no false pixel, stored code 2 at 37, 10 and 45 C | 9.7 |
+| row_dim (Sparse 1.3 alone) | boundary error 0 px, no false pixel, stored code 2 at 37, 10 and 45 C | 19 |
 
 ## Using it
 
