@@ -212,3 +212,41 @@ releases within 2.9 to 5.1 ms, and the S line's response to a dim light step
 (235.7 ms against 236.5 ms before). It did not use the kit's mismatch, the
 layout or the row benches, and did not drive TRIM from the kit's buffers.
 
+
+Review of the extracted row
+---------------------------
+
+The row benches on the drawn slices, the merge of the extracted units, the
+solver retry, the crossings through ``signoff sim`` and the two-ended mirror
+case were reviewed by a reviewer who had no part in them. It read the
+diffs, the sign-off help and the kit's model card, and ran the tcltests,
+``make extracted`` and one short deck of its own. It did not read the
+specification or the plan, and ran no row bench.
+
+======  ==========================================================  ========  =================================================  ==========================================
+Case    Failing case                                                Severity  Fix                                                Test or run that covers it
+======  ==========================================================  ========  =================================================  ==========================================
+X1      merge_units grouped units over the whole file, so two       minor     Groups start again in every subcircuit.            tests/merge_units.test merge-12
+        cells with the same local nets lost one device into the
+        other. The extracted files hold one subcircuit each.
+X2      A continuation after a comment line joined the comment,     minor     Continuations join the last line that is not a     tests/merge_units.test merge-13 and
+        and a group whose first unit gave no junction sizes lost              comment, and units of one group that give          merge-14
+        the others'.                                                          different junction sizes are an error.
+X3      A search code that fell back with both solvers counts as    minor     The error now names such a code. An unsolved code  tests/rowbench.test trim-rule-13
+        firing. When the fallback read quiet, the in-deck loop                stays counted as firing, because a quiet code
+        stopped and the bench failed with "pixels firing".                    converges at once (every B on its lower clamp).
+X4      rownames::node gave xpK_n for a port net of a flat slice,   minor     Port nets are mapped through the slice             tests/rownames.test
+        a node that does not exist (only O1 and B are asked for).             schematic, as device terminals already were.
+X5      The notes said that every deck runs with KLU. The whole-IP  minor     Notes corrected.                                   README.md, doc/failures.rst
+        bench's long transients, the quiescent deck and the cases
+        stay on Sparse 1.3 or use KLU without a rerun.
+======  ==========================================================  ========  =================================================  ==========================================
+
+The reviewer found sound: the kit scales mismatch by one over the square
+root of l, w and mult for every device kind in the pixel and the bias
+generator, so a merged device draws as its schematic does; the junction
+areas and perimeters of every net add up to Magic's for all 936 and 423
+units; every pixel device of pixels 1 to 48 maps to exactly one merged
+device of the right width; the merged and unmerged bias generators agree to
+six digits at tt in both ranges; and ngspice multiplies a device's drain
+current by m.

@@ -51,10 +51,11 @@ A pixel 20% over its threshold took 4 ms to reach 0.3 V in the dim range,
 and a released pixel would have needed tens of milliseconds to fall back.
 
 Fix: one cascode serves Mn2 and the copies, Mp2's cascode is small, and two
-clamps hold B between about 0.5 V (Mlc on VBL) and 0.97 V (Muc on VBH). The
-starved inverter's nfet is thick oxide, so it trips near 0.75 V, between the
-clamps. A dim pixel 20% over its threshold now trips in 3.2 ms, and one 12%
-under it releases in 1.4 ms.
+clamps hold B between about 0.5 V (Mlc on VBL) and 0.97 V (Muc on VBH), with
+the starved inverter's trip between them (see "Inverter trip set by
+mismatch" and "Slow trip from the lower clamp" for its present form). A dim
+pixel 20% over its threshold tripped in 3.2 ms, and one 12% under it
+released in 1.4 ms.
 
 Supply nodes named after a parameter
 ------------------------------------
@@ -257,6 +258,38 @@ the code only while a pixel fires, and a firing pixel's B starts high. A
 pixel that lies 1.2 codes above code 0 at the start of a dim search can be
 read as quiet, though. The case stays listed (case_pixel_trip_ss_cold).
 
+Slow trip from the lower clamp
+------------------------------
+
+The starved inverter trips near 0.75 V at tt, 0.88 V at ss_cold and 0.67 V
+at ff_hot, because its trip holds the thresholds of both Mi2 and the diode
+Md under it, while the lower clamp follows only Mlc and moves from 0.56 V
+(ss_cold) to 0.49 V (ff_hot). The gap from clamp to trip is widest at
+ss_cold, where the second lit pixel of a dim bar took 11.7 ms to trip, and
+B carries 21 fF there, 12 fF of it wiring. Three changes were tried with
+``make pixel_trip`` and ``make pixel_window``:
+
+=========================================  ==============================================
+Change                                     Result
+=========================================  ==============================================
+Narrower VBL replica diode (Mbl0 W 4 um    clamp about 60 mV higher at every corner, trip
+to 1 um)                                   9.6 ms at ss_cold, dim threshold codes within
+                                           0.03, pixel_mirror and trim_leak unchanged
+Smaller drains on B (Mcn2 nf 2, Mcp        C_B 18 fF, trip 10.2 ms, but the dim threshold
+W 2 um L 4 um, Mi1 L 0.15 um)              codes moved by up to 0.11
+Wider Md (W 16 um), trip 70 mV lower       trip 9.4 ms, but 0.11 V left between clamp and
+                                           trip at ff_hot, and EDGE glitched there
+=========================================  ==============================================
+
+Fix: Mbl0 is 1 um wide. The pixel now trips in 7.2, 9.6 and 7.5 ms and
+releases in 7.4, 6.6 and 4.8 ms at tt, ss_cold and ff_hot (``make
+pixel_trip`` on the schematic), and 0.13 V is left between clamp and trip
+at ff_hot. Going further would need a clamp that follows the trip across
+corners. The case also took its release from the first fall of EDGE, which
+at tt with the narrower diode caught a dip of about 80 us after the trip.
+The same deck with a 10 us step showed no dip, so it came from the case's
+100 us step, and both measures now start at their own step (1 ms and 15 ms).
+
 Bright row runs that outlasted their time
 -----------------------------------------
 
@@ -331,8 +364,8 @@ Dynamic gmin stepping fails on every row point and true gmin stepping then
 finishes, so an operating point costs about 4,000 iterations whatever the
 start. KLU halves that time, but it failed every stepping method on decks
 where Sparse 1.3 converged, and a search counts an unsolved code as firing.
-The decks therefore run with KLU and again with Sparse 1.3 wherever a point
-fell back (see the extracted row below), and cpu_time stays listed.
+The row decks therefore run with KLU and again with Sparse 1.3 wherever a
+point fell back (see the extracted row below), and cpu_time stays listed.
 
 Extracted slices in the row
 ---------------------------
@@ -353,10 +386,12 @@ device with mult and m, as the schematic writes them
 (``scripts/merge_units.tcl``). Every wiring capacitor stays. The kit scales
 a device's mismatch by one over the square root of mult, so a merged device
 draws as the schematic device does. The slice then holds 362 devices and the
-bias generator 34, and the configuration simulates these netlists. Every
-deck now solves with KLU and runs again with Sparse 1.3 where an operating
-point fell back to a transient, because KLU was two to four times faster on
-the merged row but failed on the bright searches at tt. On the merged row at
+bias generator 34, and the configuration simulates these netlists. The row
+benches and the whole-IP bench's operating points now solve with KLU and run
+again with Sparse 1.3 where one fell back to a transient, because KLU was
+two to four times faster on the merged row but failed on the bright
+searches at tt. The whole-IP bench's long transients stay on Sparse 1.3,
+whose fallback they accept, because a second run would double them. On the merged row at
 tt, draw 1, row_bright took 9.7 CPU minutes (18 to 20 on the schematic with
 Sparse 1.3 alone) and row_dim with Sparse 1.3 alone 19, both with 0 px of
 boundary error and no false pixel.

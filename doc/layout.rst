@@ -242,14 +242,15 @@ VDD                                     band 3
 ======================================  =========
 
 The figures below come from the extracted layout, in the run
-``signoff run signoff/slice8.toml --only drc,lvs,pex -j 2`` of 2026-12-21.
+``make layout-check`` (``signoff run signoff/slice8.toml --only
+drc,lvs,pex``) of 2026-12-21, after Mbl0 narrowed to W = 1 um.
 
 =====================  ==================================================
 Check                  Result
 =====================  ==================================================
 DRC                    no violation in the kit's KLayout deck or in Magic's full rules
 LVS                    34 devices and 11 ports match
-Area                   11,632 um2 (vfgen.area_um2)
+Area                   11,039 um2 (vfgen.area_um2)
 Wiring capacitance     1,838 fF in all (vfgen.wiring_fF)
 =====================  ==================================================
 

@@ -18,7 +18,7 @@ set vfgen_devices {
     Mi2   nfet_01v8      0.42  0.15  1  1    RANGE_N  RANGE    VSS
     Mbd   nfet_01v8      0.42  4     1  1    VB       VB       VSS
     Mbl1  nfet_01v8      0.42  4     1  1    VBL      VBL      BL0
-    Mbl0  nfet_01v8      4     1     1  1    BL0      BL0      VSS
+    Mbl0  nfet_01v8      1     1     1  1    BL0      BL0      VSS
     Mbh0  nfet_01v8      0.42  1     1  1    VBH      VBH      VSS
     Mfr   nfet_01v8      0.42  16    1  20   VFL      VFL      VSS
     Mpr   pfet_01v8      1     4     1  1    PR       PR       VDD

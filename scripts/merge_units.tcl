@@ -5,17 +5,26 @@ namespace eval merge_units {
 }
 
 # Logical lines, continuations joined
+#
+# A comment may sit between a line and its continuation, so a continuation
+# joins the last line that is not a comment.
 proc merge_units::lines {text} {
     set result {}
+    set last -1
     foreach line [split $text \n] {
+        if {[string index [string trim $line] 0] eq "*"} {
+            lappend result $line
+            continue
+        }
         if {[string index $line 0] eq "+"} {
-            if {![llength $result]} {
+            if {$last < 0} {
                 error "continuation line with no line before it: $line"
             }
-            lset result end "[lindex $result end] [string trim [string range $line 1 end]]"
+            lset result $last "[lindex $result $last] [string trim [string range $line 1 end]]"
             continue
         }
         lappend result $line
+        set last [expr {[llength $result] - 1}]
     }
     return $result
 }
@@ -60,8 +69,8 @@ proc merge_units::transistor {line} {
         model [lindex $words 5] parameters $parameters]
 }
 
-# Model, gate, bulk, both channel ends and the sizes that a group shares
-proc merge_units::key {unit} {
+# Cell, model, gate, bulk, both channel ends and the sizes that a group shares
+proc merge_units::key {cell unit} {
     lassign [dict get $unit nodes] drain gate source bulk
     set parameters [dict get $unit parameters]
     set sizes {}
@@ -70,7 +79,7 @@ proc merge_units::key {unit} {
             lappend sizes $name=[dict get $parameters $name]
         }
     }
-    return [list [dict get $unit model] $gate $bulk [lsort [list $drain $source]] $sizes]
+    return [list $cell [dict get $unit model] $gate $bulk [lsort [list $drain $source]] $sizes]
 }
 
 # One line for a group of units, areas and perimeters averaged per unit
@@ -80,6 +89,18 @@ proc merge_units::key {unit} {
 proc merge_units::line {units} {
     set first [lindex $units 0]
     lassign [dict get $first nodes] drain gate source bulk
+    set given [lsort [lmap name [dict keys [dict get $first parameters]] {
+        expr {$name in {ad as pd ps} ? $name : [continue]}
+    }]]
+    foreach unit $units {
+        set own [lsort [lmap name [dict keys [dict get $unit parameters]] {
+            expr {$name in {ad as pd ps} ? $name : [continue]}
+        }]]
+        if {$own ne $given} {
+            error "units [dict get $first name] and [dict get $unit name] give different\
+                junction sizes ($given against $own)"
+        }
+    }
     set sums [dict create ad 0.0 as 0.0 pd 0.0 ps 0.0]
     foreach unit $units {
         set parameters [dict get $unit parameters]
@@ -109,14 +130,20 @@ proc merge_units::merge {text} {
     set groups [dict create]
     set output {}
     set units 0
+    set cell ""
     foreach line [lines $text] {
+        set words [regexp -all -inline {\S+} $line]
+        switch -- [string tolower [lindex $words 0]] {
+            .subckt {set cell [lindex $words 1]}
+            .ends {set cell ""}
+        }
         set unit [transistor $line]
         if {$unit eq ""} {
             lappend output [list text $line]
             continue
         }
         incr units
-        set key [key $unit]
+        set key [key $cell $unit]
         if {![dict exists $groups $key]} {
             lappend output [list group $key]
         }

@@ -194,7 +194,12 @@ proc rowbench::trim_rule {counts} {
         incr code
     }
     if {[llength $counts] != $last_code + 1} {
-        error "the search stopped at code [expr {$code - 1}] with pixels firing"
+        set last [expr {$code - 1}]
+        if {[lindex $counts end] eq "unsolved"} {
+            error "the search stopped at code $last, whose operating point fell back to a\
+                transient with both solvers, so it cannot count as quiet"
+        }
+        error "the search stopped at code $last with pixels firing"
     }
     return [dict create code $last_code quiet {} failed 1]
 }

@@ -199,6 +199,7 @@ proc rownames::view {netlist schematic} {
         error "the slice schematic holds [dict size $places] pixels, expected $slice_pixels"
     }
     dict set view places $places
+    dict set view slice_ports [dict get $slice slice8 ports]
 
     # Keep the extracted kit devices
     set units {}
@@ -226,14 +227,25 @@ proc rownames::instance {prefix pixel} {
     return $prefix.xs$slice.xp$place
 }
 
-# Node of a pixel's own net, as ngspice names it
+# Node of a pixel's net, as ngspice names it
+#
+# In a flat slice a pixel's port is a slice net. One that is also a port of
+# the slice has no name inside it, so it must be probed from the row.
 proc rownames::node {view prefix pixel net} {
     set path [instance $prefix $pixel]
     set net [string tolower $net]
-    if {[dict get $view flat] && [regexp {^(.*\.xs[0-9]+)\.(xp[0-9]+)$} $path -> slice place]} {
-        return ${slice}.${place}_$net
+    if {![dict get $view flat] || ![regexp {^(.*\.xs[0-9]+)\.xp([0-9]+)$} $path -> slice place]} {
+        return $path.$net
     }
-    return $path.$net
+    set map [dict get $view places $place]
+    if {![dict exists $map $net]} {
+        return ${slice}.xp${place}_$net
+    }
+    set outer [dict get $map $net]
+    if {$outer in [dict get $view slice_ports]} {
+        error "net $net of pixel $pixel is the slice port $outer, which has no name inside the slice"
+    }
+    return $slice.$outer
 }
 
 # Plain size of an element, or the default where it gives none

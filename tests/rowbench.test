@@ -152,6 +152,10 @@ test trim-rule-11 {a code without a DC operating point is not quiet} {
     rowbench::trim_rule {unsolved 0}
 } {code 2 quiet 1 failed 0}
 
+test trim-rule-13 {a search that stopped at an unsolved code names it} -body {
+    rowbench::trim_rule {3 unsolved}
+} -returnCodes error -match glob -result {the search stopped at code 1, whose operating point fell back*}
+
 test trim-rule-12 {unsolved up to 15 fails} {
     dict get [rowbench::trim_rule [lrepeat 16 unsolved]] failed
 } 1

@@ -151,6 +151,14 @@ test node-1 {a flat slice names a pixel net xpK_net, pixels 49 and 50 keep the h
         [rownames::node $view xrow 49 b]
 } {xrow.xs3.xp4_b xtop.xrow.xs1.xp1_o1 xrow.xp49.b}
 
+test node-3 {a pixel port inside a flat slice takes the slice net} {
+    list [rownames::node [flat_view] xrow 20 h] [rownames::node [flat_view] xrow 20 hr]
+} {xrow.xs3.h4 xrow.xs3.h5}
+
+test node-4 {a pixel port that is a slice port is an error} -body {
+    rownames::node [flat_view] xrow 20 pd
+} -returnCodes error -match glob -result {net pd of pixel 20 is the slice port pd4*}
+
 test node-2 {a schematic slice keeps the hierarchy} {
     list [rownames::node [schematic_view] xrow 20 b] [rownames::node [schematic_view] xrow 50 b]
 } {xrow.xs3.xp4.b xrow.xp50.b}

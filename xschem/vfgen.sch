@@ -181,12 +181,12 @@ C {lab_pin.sym} 1420 320 0 0 {name=l205 lab=VSS}
 C {lab_pin.sym} 1380 320 0 0 {name=l206 lab=VBL}
 C {lab_pin.sym} 1420 350 0 0 {name=l207 lab=BL0}
 T {same size as Mlc} 1460 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 440 0 0 {name=Mbl0 W=4 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 440 0 0 {name=Mbl0 W=1 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 410 0 0 {name=l208 lab=BL0}
 C {lab_pin.sym} 1420 440 0 0 {name=l209 lab=VSS}
 C {lab_pin.sym} 1380 440 0 0 {name=l210 lab=BL0}
 C {lab_pin.sym} 1420 470 0 0 {name=l211 lab=VSS}
-T {wide diode: Mlc gives 1 nA with B at about 0.25 V and 1 pA near 0.45 V} 1460 470 0 0 0.2 0.2 {}
+T {Mlc gives 1 pA with B near 0.58 V at tt, 0.17 V under the trip} 1460 470 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 200 0 0 {name=Mqh W=1 L=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 170 0 0 {name=l212 lab=VDD}
 C {lab_pin.sym} 1820 200 0 0 {name=l213 lab=VDD}

@@ -119,8 +119,8 @@ cedge26 edge26 0 10f
 .control
 set num_threads=1
 tran 100u 28m 0 100u
-meas tran fire when v(edge10)={vdd/2} rise=1
-meas tran release when v(edge10)={vdd/2} fall=1
+meas tran fire when v(edge10)={vdd/2} rise=1 td=1m
+meas tran release when v(edge10)={vdd/2} fall=1 td=15m
 let trip_ms = 1000 * (fire - 1m)
 let release_ms = 1000 * (release - 15m)
 echo "trip_ms = $&trip_ms"

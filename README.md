@@ -97,8 +97,11 @@ has no labels of its own. Magic writes every finger and array unit as its
 own transistor, so `make extracted` merges the units that share all four
 terminals and their size into one device with mult and m and keeps every
 wiring capacitor (doc/layout.rst). The benches find a pixel's net n in
-slice position K as xpK_n. Every deck solves with KLU and runs again with
-Sparse 1.3 where an operating point fell back to a transient.
+slice position K as xpK_n where n is internal to the pixel. The row
+benches and the whole-IP bench's operating-point decks solve with KLU and
+run again with Sparse 1.3 where an operating point fell back to a
+transient. The whole-IP bench's long transients and the design-review cases
+stay on Sparse 1.3, and the quiescent deck uses KLU alone.
 
 These runs of `signoff sim signoff/akeril.toml` at tt on the merged
 netlists (2026-12-21, draw 1, machine shared with other runs) came before
