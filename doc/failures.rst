@@ -390,8 +390,9 @@ bias generator 34, and the configuration simulates these netlists. The row
 benches and the whole-IP bench's operating points now solve with KLU and run
 again with Sparse 1.3 where one fell back to a transient, because KLU was
 two to four times faster on the merged row but failed on the bright
-searches at tt. The whole-IP bench's long transients stay on Sparse 1.3,
-whose fallback they accept, because a second run would double them. On the merged row at
+searches at tt. The whole-IP bench's bar patterns stay on Sparse 1.3,
+which solved all six of them in the last schematic sign-off, because a
+second run would double them. On the merged row at
 tt, draw 1, row_bright took 9.7 CPU minutes (18 to 20 on the schematic with
 Sparse 1.3 alone) and row_dim with Sparse 1.3 alone 19, both with 0 px of
 boundary error and no false pixel.

@@ -13,7 +13,8 @@ Window of the bar
 -----------------
 
 The table gives the threshold codes of the specification's bars (pixels
-20-30 lit) without mismatch, from ``make pixel_window`` on the schematic.
+20-30 lit) without mismatch, from ``make pixel_window`` on the schematic
+(2026-12-21, with the narrower VBL replica of the bias generator).
 That run holds every B at 0.75 V with code 0 and reads the currents of each
 pixel from one operating point. Lambda is taken from the deficits of the
 first two lit pixels against an ideal chain. Both boundaries give the same
@@ -23,11 +24,11 @@ figure.
 Corner   Range   Lambda  Edge   Second  Third  Fourth  Centre
 =======  ======  ======  =====  ======  =====  ======  ======
 tt       bright  1.09    3.57   1.19    0.44   0.16    0.03
-tt       dim     1.20    3.64   1.05    0.17   -0.18   -0.36
+tt       dim     1.20    3.65   1.06    0.17   -0.18   -0.35
 ss_cold  bright  1.21    3.44   1.28    0.56   0.26    0.10
-ss_cold  dim     1.26    3.83   1.22    0.32   -0.04   -0.22
+ss_cold  dim     1.26    3.85   1.23    0.33   -0.03   -0.21
 ff_hot   bright  1.08    3.53   1.19    0.45   0.18    0.05
-ff_hot   dim     1.11    3.29   0.77    -0.08   -0.42   -0.59
+ff_hot   dim     1.11    3.30   0.77    -0.08   -0.42   -0.59
 =======  ======  ======  =====  ======  =====  ======  ======
 
 The edge pixel (20 and 30) is the one that must fire, and the third lit
@@ -44,7 +45,7 @@ therefore stores the first whole code above the highest uniform threshold
 code of the row, plus one (1 with no mismatch, 2 once a draw puts a pixel
 above code 0). The stored code lies between the third and the edge pixel in
 every line of the table. The third lit pixel stays at least 0.44 code below
-code 1. The edge stays above code 2 at every corner, by 1.29 codes or more (the
+code 1. The edge stays above code 2 at every corner, by 1.30 codes or more (the
 dim range at ff_hot).
 
 Mismatch moves a pixel's threshold code by about the same amount in the

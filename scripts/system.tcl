@@ -255,9 +255,12 @@ proc system::deck {title header currents setting options} {
         lappend lines ".save [join [dict get $options save]]"
     }
 
-    # Solve operating points with KLU, which rowbench::solve repeats with
-    # Sparse 1.3 where one fell back. The long transients keep Sparse 1.3,
-    # whose fallback they accept, because a second run would double them.
+    # Solve with KLU where asked. rowbench::solve repeats an operating-point
+    # deck with Sparse 1.3 where a point fell back. The logic's search starts
+    # from reset, so it accepts a fallback before it. The bar patterns keep
+    # Sparse 1.3, which solved all six of them in the last schematic sign-off
+    # while KLU failed the bright one on the extracted row at tt, because a
+    # second run would double them.
     set solver [expr {[dict exists $options klu] ? [list "option klu"] : {}}]
     lappend lines ".control" "set num_threads=1" {*}$solver {*}[dict get $options control] \
         ".endc" ".end"
@@ -299,7 +302,7 @@ proc system::logic_search {range} {
 
     # Read the register about three cycles after the search ends
     set inputs [dict merge [idle_inputs] [list cal [rowbench::pulse 0.3e-3 0.5e-3]]]
-    set options [dict create inputs $inputs control $control reltol 3e-3 \
+    set options [dict create inputs $inputs control $control reltol 3e-3 klu 1 \
         reset "pwl(0 0 0.1m 0 0.10001m {vdd})" \
         extra_lines [list "rdone cal_done done_late 1meg" "cdone done_late 0 200p" \
             "rfail cal_fail fail_late 1meg" "cfail fail_late 0 200p"] \

@@ -60,17 +60,18 @@ transistors, and records the result in doc/crossings.rst.
 
 | Design-review case | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| pixel_mirror, worst gain error 0.25 pA to 12.5 nA | 0.61% | 0.34% | 3.37% (at 0.25 pA) |
-| pixel_trip, second lit dim pixel one code from its threshold: trip / release | 9.7 / 5.1 ms | 11.7 / 4.0 ms | 10.7 / 2.7 ms |
-| pixel_leak, Mp1 against the 0.5 pA bench current | -0.65% | -0.23% | -1.33% |
+| pixel_mirror, worst Mn2 gain error 0.25 pA to 12.5 nA, codes 15 and 0 | 1.24% | 0.35% | 4.91% (at 0.25 pA, code 0) |
+| pixel_trip, second lit dim pixel one code from its threshold: trip / release | 7.2 / 7.4 ms | 9.6 / 6.6 ms | 7.5 / 4.8 ms |
+| pixel_leak, Mp1 against the 0.5 pA bench current | -0.64% | -0.23% | -1.33% |
 | pixel_ratio, centre of a uniform row, bright / dim | 1.0017 / 1.0020 | 1.0027 / 1.0032 | 1.0037 / 1.0019 |
 | trim_leak, off trim units against I_smt of a lit dim pixel | 0.0005% | below 1e-8 % | 0.047% |
 | stim-short, electrode voltage 5 ms into SHORT | 2.51 mV | 2.51 mV | 2.48 mV |
 
-The cases were run on the pixel with the trim steering, except pixel_mirror
-at tt and ss_cold, whose figures come from the run before it. The steering
-does not touch the mirror when every unit is on, and pixel_mirror at ff_hot
-gives 3.37% with it against 3.4% before.
+The cases come from `make pixel_mirror pixel_trip pixel_leak pixel_ratio
+trim_leak` on the schematic (2026-12-21), with the trim steering and the
+narrower VBL replica that raises B's lower clamp (doc/failures.rst), and
+stim-short from the fresh-clone run. pixel_mirror stays listed
+(case_pixel_mirror).
 
 The sign-off of `signoff/akeril.toml` took 51 minutes of wall time on
 8 cores in that run, and the whole of `.ci/run` 60 minutes, against an
@@ -100,8 +101,9 @@ wiring capacitor (doc/layout.rst). The benches find a pixel's net n in
 slice position K as xpK_n where n is internal to the pixel. The row
 benches and the whole-IP bench's operating-point decks solve with KLU and
 run again with Sparse 1.3 where an operating point fell back to a
-transient. The whole-IP bench's long transients and the design-review cases
-stay on Sparse 1.3, and the quiescent deck uses KLU alone.
+transient. The whole-IP bench's logic search uses KLU alone, because it
+starts from reset. Its bar patterns and the design-review cases stay on
+Sparse 1.3, and the quiescent deck uses KLU alone.
 
 These runs of `signoff sim signoff/akeril.toml` at tt on the merged
 netlists (2026-12-21, draw 1, machine shared with other runs) came before
