@@ -364,8 +364,9 @@ Dynamic gmin stepping fails on every row point and true gmin stepping then
 finishes, so an operating point costs about 4,000 iterations whatever the
 start. KLU halves that time, but it failed every stepping method on decks
 where Sparse 1.3 converged, and a search counts an unsolved code as firing.
-The row decks therefore run with KLU and again with Sparse 1.3 wherever a
-point fell back (see the extracted row below), and cpu_time stays listed.
+The row decks therefore run with KLU, a bar runs again with Sparse 1.3
+where its point fell back (see the extracted row below), and cpu_time stays
+listed.
 
 Extracted slices in the row
 ---------------------------
@@ -387,10 +388,14 @@ device with mult and m, as the schematic writes them
 a device's mismatch by one over the square root of mult, so a merged device
 draws as the schematic device does. The slice then holds 362 devices and the
 bias generator 34, and the configuration simulates these netlists. The row
-benches and the whole-IP bench's operating points now solve with KLU and run
-again with Sparse 1.3 where one fell back to a transient, because KLU was
-two to four times faster on the merged row but failed on the bright
-searches at tt. The whole-IP bench's bar patterns stay on Sparse 1.3,
+benches and the whole-IP bench's searches now solve with KLU, which was two
+to four times faster on the merged row, and a bar whose operating point
+fell back runs again with Sparse 1.3. In the first fresh-clone sign-off on
+the merged row (commit 2b5041b) the searches ran again with Sparse 1.3 as
+well. KLU fell back at code 0 in eight searches, Sparse 1.3 then fell back
+at code 0 in every one of them and gave the same counts, and each second
+run cost 6 to 13 CPU minutes. Searches therefore take no second run, and an
+unsolved code counts as firing, as a quiet code converges at once. The whole-IP bench's bar patterns stay on Sparse 1.3,
 which solved all six of them in the last schematic sign-off, because a
 second run would double them. On the merged row at
 tt, draw 1, row_bright took 9.7 CPU minutes (18 to 20 on the schematic with

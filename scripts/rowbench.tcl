@@ -464,12 +464,13 @@ proc rowbench::simulate {name text} {
     return $output
 }
 
-# Run a deck with KLU, and again with Sparse 1.3 where an operating point fell back
+# Run a bar deck with KLU, and again with Sparse 1.3 where its operating point fell back
 #
-# KLU solves the row's operating points three to four times faster, but on
-# some decks every stepping method fails with it where Sparse 1.3 converges,
-# and ngspice then takes its transient fallback. A search would count such a
-# code as firing, so every deck with a fallback runs again with Sparse 1.3.
+# KLU solves the row's operating points two to four times faster, but on
+# some bars every stepping method fails with it where Sparse 1.3 converges,
+# and ngspice then takes its transient fallback. Searches take no second
+# run. Their fallbacks came only at code 0, where Sparse 1.3 fell back as
+# well, and an unsolved code counts as firing (see trim_rule).
 proc rowbench::solve {name text} {
     if {[regsub -all -line {^option klu$} $text {option sparse} sparse] != 1} {
         error "deck $name does not select KLU on exactly one line"
@@ -578,7 +579,7 @@ proc rowbench::search {setting temp name} {
     lappend control {*}[draw_lines $view xrow]
     set text [deck "row trim search at $temp C" $header [currents uniform $lit $lit 50] \
         $setting 0 $control {}]
-    set log [solve $name $text]
+    set log [simulate $name $text]
     set counts [search_counts $log $search_vdd]
     set result [trim_rule $counts]
     dict set result counts $counts

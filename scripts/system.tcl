@@ -255,9 +255,10 @@ proc system::deck {title header currents setting options} {
         lappend lines ".save [join [dict get $options save]]"
     }
 
-    # Solve with KLU where asked. rowbench::solve repeats an operating-point
-    # deck with Sparse 1.3 where a point fell back. The logic's search starts
-    # from reset, so it accepts a fallback before it. The bar patterns keep
+    # Solve with KLU where asked. rowbench::solve repeats the bar on the row
+    # alone with Sparse 1.3 where it fell back. The searches count an
+    # unsolved code as firing, and the logic's search starts from reset, so
+    # neither runs again. The bar patterns keep
     # Sparse 1.3, which solved all six of them in the last schematic sign-off
     # while KLU failed the bright one on the extracted row at tt, because a
     # second run would double them.
@@ -338,7 +339,7 @@ proc system::op_search {range} {
     set lit [dict get $setting lit]
     set text [deck "operating-point trim search" $header \
         [rowbench::currents uniform $lit $lit 50] $setting $options]
-    set log [rowbench::solve ${range}_op_search $text]
+    set log [rowbench::simulate ${range}_op_search $text]
     set counts [rowbench::search_counts $log $supply]
     set result [rowbench::trim_rule $counts]
     dict set result counts $counts

@@ -442,7 +442,7 @@ test solve-3 {a deck that selects no solver is an error} -body {
     rowbench::solve search "* deck\n.control\nop\n.endc"
 } -returnCodes error -match glob -result {*does not select KLU on exactly one line*}
 
-# Searches with canned logs: a fallback runs again with Sparse 1.3
+# Searches with canned logs: a fallback leaves its code unsolved
 proc search_runs {temp first} {
     set header [makeFile ".temp 10\n.param vdd=1.62\n" header.spice]
     set saved [list [array get ::env SIGNOFF_HEADER] $rowbench::cells]
@@ -464,24 +464,9 @@ test search-1 {a search that converges runs once} {
     search_runs 37 ""
 } {{1 0} {search_x {{option klu}}}}
 
-test search-2 {a search whose code 0 fell back with KLU runs again with Sparse 1.3} {
+test search-2 {a search whose code 0 fell back counts it unsolved, in one run} {
     list [search_runs 37 $fallback] [search_runs 10 $fallback]
-} {{0 {search_x {{option klu}} search_x_sparse {{option sparse}}}} {0 {search_x {{option klu}} search_x_sparse {{option sparse}}}}}
-
-test search-3 {a code that falls back with both solvers stays unsolved} {
-    set ::env(SIGNOFF_HEADER) [makeFile ".temp 37\n.param vdd=1.8\n" header.spice]
-    set saved $rowbench::cells
-    set rowbench::cells [dict create text "" view $::schematic_view]
-    try {
-        with_runs [list "$fallback[search_log {0 {20} 1 {}}]" "$fallback[search_log {0 {20} 1 {}}]"] {
-            dict get [rowbench::search [dict get $rowbench::ranges dim] 37 search_x] counts
-        }
-    } finally {
-        set rowbench::cells $saved
-        unset -nocomplain ::env(SIGNOFF_HEADER)
-        removeFile header.spice
-    }
-} {{unsolved 0} {search_x {{option klu}} search_x_sparse {{option sparse}}}}
+} {{{unsolved 0} {search_x {{option klu}}}} {{unsolved 0} {search_x {{option klu}}}}}
 
 # CPU time from the shell's times
 test cpu-1 {children's user and system time are added} {

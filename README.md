@@ -99,11 +99,11 @@ own transistor, so `make extracted` merges the units that share all four
 terminals and their size into one device with mult and m and keeps every
 wiring capacitor (doc/layout.rst). The benches find a pixel's net n in
 slice position K as xpK_n where n is internal to the pixel. The row
-benches and the whole-IP bench's operating-point decks solve with KLU and
-run again with Sparse 1.3 where an operating point fell back to a
-transient. The whole-IP bench's logic search uses KLU alone, because it
-starts from reset. Its bar patterns and the design-review cases stay on
-Sparse 1.3, and the quiescent deck uses KLU alone.
+benches and the whole-IP bench's searches solve with KLU. A bar whose
+operating point fell back to a transient runs again with Sparse 1.3, while
+a search takes no second run and counts such a code as firing. The
+whole-IP bench's bar patterns and the design-review cases stay on Sparse
+1.3, and the quiescent deck uses KLU alone.
 
 These runs of `signoff sim signoff/akeril.toml` at tt on the merged
 netlists (2026-12-21, draw 1, machine shared with other runs) came before
