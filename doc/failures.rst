@@ -401,3 +401,16 @@ second run would double them. On the merged row at
 tt, draw 1, row_bright took 9.7 CPU minutes (18 to 20 on the schematic with
 Sparse 1.3 alone) and row_dim with Sparse 1.3 alone 19, both with 0 px of
 boundary error and no false pixel.
+
+Quiescent power after the raised clamp
+--------------------------------------
+
+With the narrower VBL replica the quiescent bench reads 12.77 uW at tt in
+the fresh-clone sign-offs of commits 2b5041b and 8352db5, against 7.52 uW
+on the same merged extracted row with the wider replica (``signoff sim
+signoff/akeril.toml quiescent --corner tt``). The row is met (at most
+20 uW). One pixel with the bias generator in bright light draws the same
+supply current with either replica at its operating point (103.1 nA at
+code 2 and 102.9 nA against 102.6 nA at code 15, schematic), so the
+difference lies elsewhere in the whole-IP run. It has not been traced.
+

@@ -26,25 +26,27 @@ search under uniform light and stored per range.
 ## Results
 
 The figures below come from one run of `.ci/run` on a fresh clone of commit
-05dc546 (2026-12-21), which builds everything and runs `signoff run -j 8` on
-both configurations. Rows of `signoff/akeril.toml` run on the schematic, with
-the pixel's and the bias generator's wire loads taken from their extracted
-layouts. The row slice_edge of `signoff/slice8.toml` runs on the extracted
-slice and bias generator. Design-review cases name their own make target.
-Rows still open are listed with their best figure in `signoff/pending`,
-which CI prints.
+8352db5 (2026-12-21), which builds everything and runs `signoff run -j 8` on
+both configurations. Rows of `signoff/akeril.toml` run with six drawn
+slices (pixels 1 to 48) and the drawn bias generator, extracted with their
+wiring capacitance, and with pixels 49 and 50, the stimulator and the logic
+from their schematics. signoff prints "met on the schematic" for them,
+because those cells have no layout. The row slice_edge of
+`signoff/slice8.toml` runs on the extracted slice and bias generator alone.
+Design-review cases name their own make target. Rows still open are listed
+with their best figure in `signoff/pending`, which CI prints.
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
 | function_typical, function_corners | 0 failed parts | 0 at tt, ss_cold and ff_hot: both ranges trimmed (code 1), the logic's code equal to the operating-point search's, no false pixel, no EDGE change after a window opens | met |
-| bright_boundary, bright_false | 1 px, 0 px, 3 draws a corner | 0 px and no false pixel in all 9 runs | met |
-| dim_boundary, dim_false | 1 px, 0 px, 3 draws a corner | 0 px and no false pixel in all 9 runs | met |
+| bright_boundary, bright_false | 1 px, 0 px, 3 draws a corner | 0 px and no false pixel in all 9 runs, stored code 2 in each | met |
+| dim_boundary, dim_false | 1 px, 0 px, 3 draws a corner | 0 px and no false pixel in all 9 runs, stored code 2 in each | met |
 | noise_false, noise_missed | 2 px, 0, tt, 2 draws | 0 and 0 | met |
 | noise rows at every corner (stretch) | 2 px, 0 | 0 and 0 in all 6 runs | met |
 | anodic, cathodic | 1.71 to 1.89 mA | 1.778 to 1.834 mA over both phases and three corners | met |
 | charge_imbalance | 1% | 0.243% at most | met |
 | dac_dnl, dac_inl | 0.5 LSB, 1 LSB, 30 draws | DNL at most 0.133 LSB, INL at most 0.140 LSB | met |
-| quiescent_power | 20 uW at tt | 5.16 uW (7.51 uW in the run before the trim steering and rshunt; the difference has not been traced) | met |
+| quiescent_power | 20 uW at tt | 12.77 uW (7.52 uW on the same extracted row before the raised clamp of B, 5.16 uW on the schematic row; see doc/failures.rst) | met |
 | logic_bench, logic_reset | 0, 0 | 0 failed checks, 0 unknown outputs | met |
 | slice_edge (drawn slice) | 0 px, 3 draws a corner | 0 in all 9 runs, extracted slice with its trim steering and extracted bias generator; SIGNOFF PASS for signoff/slice8.toml | met |
 | electrode_residual (stretch) | 50 mV at 45 C | below 1e-11 mV | met |
@@ -73,21 +75,21 @@ narrower VBL replica that raises B's lower clamp (doc/failures.rst), and
 stim-short from the fresh-clone run. pixel_mirror stays listed
 (case_pixel_mirror).
 
-The sign-off of `signoff/akeril.toml` took 51 minutes of wall time on
-8 cores in that run, and the whole of `.ci/run` 60 minutes, against an
+The sign-off of `signoff/akeril.toml` took 30 minutes of wall time on
+8 cores in that run, and the whole of `.ci/run` 36 minutes, against an
 aim of 30 (listed as cpu_time). The CPU minutes of one run of each long bench
 were:
 
 | Bench | CPU minutes a run |
 |---|---|
-| system | 34 (tt), 30 (ss_cold), 24 (ff_hot) |
-| row_bright | 18 to 20 at tt (with the 10 C and 45 C searches), 6.4 to 9.4 elsewhere |
-| row_dim | 12 to 16 at tt, 2.8 to 5.4 elsewhere |
-| row_noise | 5.4 to 8.4 |
-| slice_step (drawn slice) | 2.6 to 5.2 |
+| system | 26 (tt), 25 (ss_cold), 20 (ff_hot) |
+| row_bright | 7.0 to 8.1 at tt (with the 10 C and 45 C searches), 2.7 to 3.5 elsewhere |
+| row_dim | 6.1 to 6.8 at tt, 1.7 to 4.1 elsewhere |
+| row_noise | 2.8 to 3.9 |
+| slice_step (drawn slice) | 1.6 to 3.0 |
 
-The pixel now holds 45 transistors instead of 32, which makes every row run
-slower than before the trim steering.
+At tt the searches at 10 C and 45 C stored the same code as the one at
+37 C (2) on all six draws of row_bright and row_dim.
 
 ### Extracted slices in the row
 
@@ -104,15 +106,6 @@ operating point fell back to a transient runs again with Sparse 1.3, while
 a search takes no second run and counts such a code as firing. The
 whole-IP bench's bar patterns and the design-review cases stay on Sparse
 1.3, and the quiescent deck uses KLU alone.
-
-These runs of `signoff sim signoff/akeril.toml` at tt on the merged
-netlists (2026-12-21, draw 1, machine shared with other runs) came before
-the whole sign-off:
-
-| Bench | Result | CPU minutes |
-|---|---|---|
-| row_bright | boundary error 0 px, no false pixel, stored code 2 at 37, 10 and 45 C | 9.7 |
-| row_dim (Sparse 1.3 alone) | boundary error 0 px, no false pixel, stored code 2 at 37, 10 and 45 C | 19 |
 
 ## Using it
 
