@@ -58,7 +58,8 @@ threshold window of the bar without mismatch, from `make pixel_window`
 (schematic), is in doc/threshold_window.rst. Lambda there is 1.09 (bright)
 and 1.20 (dim) at tt. `make crossings` runs the row benches at the other ends
 of the supply and temperature ranges and with the passives against the
-transistors, and records the result in doc/crossings.rst.
+transistors, without mismatch, and records the result in doc/crossings.rst.
+On commit 8352db5, with the extracted row, all 18 runs met their rows.
 
 | Design-review case | tt | ss_cold | ff_hot |
 |---|---|---|---|
