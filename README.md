@@ -78,7 +78,9 @@ stim-short from the fresh-clone run. pixel_mirror stays listed
 
 The sign-off of `signoff/akeril.toml` took 30 minutes of wall time on
 8 cores in that run, and the whole of `.ci/run` 36 minutes, against an
-aim of 30 (listed as cpu_time). The CPU minutes of one run of each long bench
+aim of 30 (listed as cpu_time). A second fresh-clone run on commit 0d62cf1, which adds only documents
+and the pending list to 8352db5, took 45 minutes, with every
+bench 5 to 15% slower. The CPU minutes of one run of each long bench
 were:
 
 | Bench | CPU minutes a run |
