@@ -54,8 +54,8 @@ $(LAYOUT_BUILD)/vfgen_lvs.spice: $(BUILD)/schematic/vfgen.spice
 
 # Merge the extracted slice and bias generator into one device a group
 #
-# Magic writes every finger and array unit as its own transistor, which
-# made the row 3.6 times as large as its schematic. Units that share all
+# Magic writes every finger and array unit as its own transistor, 936 in
+# the slice against the 360 of its schematic. Units that share all
 # four terminals and their size become one device with mult and m, as the
 # schematic writes them, and every wiring capacitor stays.
 EXTRACTED_BUILD := $(BUILD)/extracted

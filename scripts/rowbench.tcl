@@ -325,6 +325,15 @@ proc rowbench::drawn {shifts} {
     return $shifts
 }
 
+# Threshold shifts that every run drew alike, checked to be drawn in a mismatch run
+proc rowbench::sample {logs} {
+    set draw [same_draw $logs]
+    if {[seeded]} {
+        drawn $draw
+    }
+    return $draw
+}
+
 # Control lines of the operating-point search
 #
 # The hysteresis stage is a latch that an operating point can leave
@@ -680,10 +689,7 @@ proc rowbench::main {argv} {
     puts "lambda_${range}_right = [format %.3f $right]"
 
     # Show that every run drew the same sample, mismatch in the slices too
-    set draw [same_draw $logs]
-    if {[seeded]} {
-        drawn $draw
-    }
+    set draw [sample $logs]
     puts "draw_mp2_30_mv = [format %.3f [expr {1000.0 * [lindex $draw 1]}]]"
     report_cpu
 

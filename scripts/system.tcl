@@ -258,10 +258,9 @@ proc system::deck {title header currents setting options} {
     # Solve with KLU where asked. rowbench::solve repeats the bar on the row
     # alone with Sparse 1.3 where it fell back. The searches count an
     # unsolved code as firing, and the logic's search starts from reset, so
-    # neither runs again. The bar patterns keep
-    # Sparse 1.3, which solved all six of them in the last schematic sign-off
-    # while KLU failed the bright one on the extracted row at tt, because a
-    # second run would double them.
+    # neither runs again. The bar patterns keep Sparse 1.3, which solved all
+    # six of them in the last schematic sign-off while KLU failed the bright
+    # one on the extracted row at tt, because a second run would double them.
     set solver [expr {[dict exists $options klu] ? [list "option klu"] : {}}]
     lappend lines ".control" "set num_threads=1" {*}$solver {*}[dict get $options control] \
         ".endc" ".end"
@@ -528,10 +527,7 @@ proc system::main {} {
     puts "dim_b_settle_ms = [format %.2f [expr {1000.0 * [dict get $figures settle]}]]"
 
     # Report the edge maps, the parts and the count
-    set draw [rowbench::same_draw $logs]
-    if {[rowbench::seeded]} {
-        rowbench::drawn $draw
-    }
+    rowbench::sample $logs
     puts "edge map, bright: $bright_map"
     puts "edge map, dim:    $dim_map"
     dict for {name value} $parts {

@@ -297,6 +297,19 @@ test drawn-2 {a shift of exactly zero fails, wherever it is} -body {
         $first $last
 } -result {1 1 {Mp2 of pixel 1 has no threshold shift in a mismatch run} {Mp2 of pixel 50 has no threshold shift in a mismatch run}}
 
+test sample-1 {a zero shift passes without a seed and fails with one} -setup {
+    set saved [array get ::env SIGNOFF_SEED]
+    unset -nocomplain ::env(SIGNOFF_SEED)
+} -body {
+    set logs [list a "draw_delvto = 1e-3 0 5e-4\n" b "draw_delvto = 1e-3 0 5e-4\n"]
+    set plain [rowbench::sample $logs]
+    set ::env(SIGNOFF_SEED) 1
+    list $plain [catch {rowbench::sample $logs}]
+} -cleanup {
+    unset -nocomplain ::env(SIGNOFF_SEED)
+    array set ::env $saved
+} -result {{1e-3 0 5e-4} 1}
+
 test drawn-3 {a missing shift is an error} -body {
     rowbench::drawn {1e-3 -2e-4}
 } -returnCodes error -match glob -result {*2 shifts for the pixels 1 30 50*}
