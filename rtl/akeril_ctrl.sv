@@ -4,9 +4,9 @@
 
 module akeril_ctrl #(
   parameter int WAIT_BRIGHT = 40,
-  parameter int WAIT_DIM = 1000,
+  parameter int WAIT_DIM = 600,
   parameter int SETTLE_BRIGHT = 20,
-  parameter int SETTLE_DIM = 200,
+  parameter int SETTLE_DIM = 600,
   parameter int WATCH_LENGTH = 20,
   parameter int LEAD = 2,
   parameter int PHASE = 3,
@@ -120,6 +120,11 @@ module akeril_ctrl #(
   assign trim_out = present_trim;
 
   // Pick the settle length of the latched range
+  //
+  // A pixel that fired at the last code releases more slowly the nearer
+  // its threshold lies below the new one. The dim settle of 30 ms lets one
+  // about a fifth of a code below release before the watch, so the stored
+  // code seldom hangs on the race (make pixel_release).
   logic [COUNT_BITS-1:0] settle_last;
 
   assign settle_last = search_range ? COUNT_BITS'(SETTLE_BRIGHT - 1) : COUNT_BITS'(SETTLE_DIM - 1);
@@ -157,8 +162,8 @@ module akeril_ctrl #(
           end
 
           // The first code must not be judged before lit pixels have
-          // settled after a light or range change, hence the initial wait
-          // (dim pixels need about 50 ms).
+          // settled after a light or range change, hence the initial wait.
+          // With the settle it holds a dim row 60 ms at code 0.
           if (cal_rise) begin
             state        <= WAIT;
             count        <= range_now ? COUNT_BITS'(WAIT_BRIGHT - 1) : COUNT_BITS'(WAIT_DIM - 1);

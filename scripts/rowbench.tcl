@@ -2,6 +2,7 @@
 
 source [file join [file dirname [file normalize [info script]]] edges.tcl]
 source [file join [file dirname [file normalize [info script]]] rownames.tcl]
+source [file join [file dirname [file normalize [info script]]] chip.tcl]
 
 namespace eval rowbench {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -547,19 +548,23 @@ proc rowbench::deck {title header currents setting code control options} {
         error "$pixel photocurrents for a row of 50"
     }
 
+    # Bias, row and the EDGE loads
+    #
+    # The bias generator and the row come first, as in the top cell, so
+    # that the seed gives their devices the same draw in this deck and in
+    # the whole IP's.
+    lappend lines "xbias iref_pix range vf vg va vb vfl vbl vbh vpwr 0 vfgen" \
+        "xrow $pds $edges trim0 trim1 trim2 trim3 vf vg va vb vfl vbl vbh vpwr 0 row50"
+    foreach edge $edges {
+        lappend lines "c$edge $edge 0 10f"
+    }
+
     # TRIM lines through 1 kOhm and a kit buffer each
     for {set bit 0} {$bit < 4} {incr bit} {
         set level [expr {($code >> $bit) & 1 ? "{vdd}" : 0}]
         lappend lines "vtrim$bit trim${bit}_src 0 dc $level" \
             "rtrim$bit trim${bit}_src trim${bit}_in 1k" \
             "xtrim$bit trim${bit}_in 0 0 vpwr vpwr trim$bit sky130_fd_sc_hd__buf_2"
-    }
-
-    # Bias, row and the EDGE loads
-    lappend lines "xbias iref_pix range vf vg va vb vfl vbl vbh vpwr 0 vfgen" \
-        "xrow $pds $edges trim0 trim1 trim2 trim3 vf vg va vb vfl vbl vbh vpwr 0 row50"
-    foreach edge $edges {
-        lappend lines "c$edge $edge 0 10f"
     }
 
     # Noise sources after the row, which they leave at zero in the
@@ -594,6 +599,16 @@ proc rowbench::search {setting temp name} {
     dict set result counts $counts
     dict set result log $log
     return $result
+}
+
+# The logic's own search under uniform light at a temperature and 1.8 V
+#
+# It runs on the whole IP, whose bias generator and row draw the same
+# sample as this bench's row decks.
+proc rowbench::logic_search {range temp name} {
+    variable search_vdd
+    set header [retarget [slurp [env SIGNOFF_HEADER]] $temp $search_vdd]
+    return [chip::logic_search $range $header $search_vdd $name]
 }
 
 # Scene from its operating point at the stored code, corner conditions
@@ -653,26 +668,32 @@ proc rowbench::main {argv} {
     set setting [dict get $ranges $range]
     set window [dict get $windows $kind]
 
-    # Search at 37 C and 1.8 V
+    # Search at 37 C and 1.8 V by operating points, then by the logic
     set trim [search $setting $search_temp search]
-    set code [dict get $trim code]
+    set op_code [dict get $trim code]
     print_counts "" [dict get $trim counts]
-    puts "trim_code = $code"
-    puts "trim_failed = [dict get $trim failed]"
+    puts "op_code = $op_code"
+    puts "op_failed = [dict get $trim failed]"
     set logs [list search [dict get $trim log]]
+    set logic [logic_search $range $search_temp logic_search]
+    lappend logs logic_search [dict get $logic log]
+    set code [dict get $logic code]
+    puts "logic_code = $code"
+    puts "logic_failed = [dict get $logic failed]"
+    puts "trim_code = $code"
 
     # Search again at the ends of the temperature range
     #
-    # Only on the typical corner's draws, because each search costs about
-    # three minutes of a row's CPU time and the three corners already cover
-    # 10 C and 45 C in their own scenes.
+    # Only on the typical corner's draws, because each search costs several
+    # minutes of a row's CPU time and the three corners already cover 10 C
+    # and 45 C in their own scenes.
     if {$kind ne "noise" && [env SIGNOFF_CORNER] eq "tt"} {
         foreach temp $check_temps {
-            set check [search $setting $temp search_${temp}c]
-            lappend logs search_${temp}c [dict get $check log]
+            set check [logic_search $range $temp logic_search_${temp}c]
+            lappend logs logic_search_${temp}c [dict get $check log]
             puts "code_${temp}c = [dict get $check code]"
             if {[dict get $check failed]} {
-                puts "search at $temp C found no quiet code"
+                puts "search at $temp C failed"
             }
         }
         puts "code_${search_temp}c = $code"
@@ -693,8 +714,8 @@ proc rowbench::main {argv} {
     puts "draw_mp2_30_mv = [format %.3f [expr {1000.0 * [lindex $draw 1]}]]"
     report_cpu
 
-    if {[dict get $trim failed]} {
-        error "the trim search found no quiet code up to 15"
+    if {[dict get $logic failed]} {
+        error "the logic's trim search failed"
     }
 }
 

@@ -19,6 +19,11 @@ namespace eval slice_step {
     variable search_vdd 1.8
     variable last_code 15
 
+    # Logic search: reset release, CAL pulse and a looser reltol
+    variable reset_release 0.1e-3
+    variable cal_pulse {0.3e-3 0.5e-3}
+    variable logic_reltol 3e-3
+
     # Step run and its samples, in s
     variable stop 2e-3
     variable first_sample 100e-6
@@ -257,6 +262,21 @@ proc slice_step::search_counts {log supply} {
     return $counts
 }
 
+# Problems that ngspice reported in a log, and the count of time reversals
+#
+# The Icarus bridge reports a rejected analog step after the logic has moved
+# on as a time reversal and goes on, so those lines are counted, not taken as
+# a failure. Any other error voids the run.
+proc slice_step::check_log {name log} {
+    set reversal {Error: time reversal \([^)]*\) in Icarus Shim VPI!}
+    set reversals [regexp -all -line $reversal $log]
+    regsub -all -line $reversal $log {} checked
+    if {[regexp -line {^.*(Error|error:|failed!|Timestep too small|singular).*$} $checked line]} {
+        error "ngspice reported a problem in $name: $line"
+    }
+    return $reversals
+}
+
 # Run one deck and return its log
 proc slice_step::simulate {name text} {
     variable cpu
@@ -270,20 +290,113 @@ proc slice_step::simulate {name text} {
         error "ngspice failed on $name: $message (see [file join $dir $name.log])"
     }
     set log [rowbench::slurp [file join $dir $name.log]]
-    if {[regexp -line {^.*(Error|error:|failed!|Timestep too small|singular).*$} $log line]} {
-        error "ngspice reported a problem in $name: $line"
+    set reversals [check_log $name $log]
+    if {$reversals} {
+        puts "$name: $reversals time reversals reported by the Icarus bridge"
     }
     dict set cpu $name [rowbench::cpu_seconds [rowbench::slurp [file join $dir $name.times]]]
     return $log
 }
 
-# Bench around the slice and vfgen, TRIM driven through kit buffers
+# Node of one pin of the logic in the slice's deck
 #
-# Every run holds the same transistors in the same order, so the header's
-# seed draws the same sample in each. Sources draw nothing.
-proc slice_step::deck {title header currents setting code control} {
+# EDGE9 to EDGE50 are tied low, so the logic sees the slice's pixels alone.
+proc slice_step::ctrl_node {pin} {
     variable pixels
-    set lines [list "* $title" $header [rowbench::slurp [rowbench::env SIGNOFF_NETLIST]]]
+    set pin [string toupper $pin]
+    if {[regexp {^EDGE([0-9]+)$} $pin -> pixel]} {
+        if {$pixel < 1 || $pixel > 50} {
+            error "logic pin $pin is outside EDGE1 to EDGE50"
+        }
+        return [expr {$pixel <= $pixels ? "edge$pixel" : 0}]
+    }
+    if {[regexp {^TRIM_OUT([0-3])$} $pin -> bit]} {
+        return tout$bit
+    }
+    switch -regexp -- $pin {
+        {^VDD$} {return vpwr}
+        {^VSS$} {return 0}
+        {^(CLK|RST_N|CAL|STIM|RANGE|TRIM_LOAD|BUSY|CAL_DONE|CAL_FAIL|EN|SIGN|UNSIGN|SHORT)$} -
+        {^(CODE[0-4]|TRIM_IN[0-3]|TRIM[0-3]|DCODE[0-4])$} {
+            return [string tolower $pin]
+        }
+    }
+    error "no node for logic pin $pin"
+}
+
+# Instance line of the logic, its nodes matched to the pins by name
+proc slice_step::ctrl_instance {text} {
+    variable pixels
+    if {![regexp -nocase {\n\.subckt\s+ctrl\s([^\n]*(?:\n\+[^\n]*)*)} "\n$text" -> header]} {
+        error "the logic netlist holds no subckt ctrl"
+    }
+    set seen [dict create]
+    set nodes {}
+    foreach pin [regexp -all -inline {[^\s+]+} $header] {
+        set pin [string toupper $pin]
+        if {[dict exists $seen $pin]} {
+            error "logic pin $pin is listed twice"
+        }
+        dict set seen $pin 1
+        lappend nodes [ctrl_node $pin]
+    }
+
+    # Check the pins that the bench drives or reads
+    set needed {CLK RST_N CAL RANGE CAL_DONE CAL_FAIL VDD VSS}
+    for {set bit 0} {$bit < 4} {incr bit} {
+        lappend needed TRIM$bit TRIM_OUT$bit
+    }
+    for {set pixel 1} {$pixel <= $pixels} {incr pixel} {
+        lappend needed EDGE$pixel
+    }
+    foreach pin $needed {
+        if {![dict exists $seen $pin]} {
+            error "the logic has no pin $pin"
+        }
+    }
+    return "xctrl [join $nodes] ctrl"
+}
+
+# Reset and the other inputs of the logic, each through 1 kOhm
+#
+# CLK is held low, because the co-simulated logic runs its own 20 kHz clock.
+proc slice_step::ctrl_sources {} {
+    variable reset_release
+    variable cal_pulse
+    set lines [list "vclock clk 0 0" \
+        "vrst rst_src 0 pwl(0 0 $reset_release 0 [expr {$reset_release + 10e-9}] {vdd})" \
+        "rrst rst_src rst_n 1k"]
+    set inputs [dict merge [chip::idle_inputs] [list cal [rowbench::pulse {*}$cal_pulse]]]
+    foreach {name wave} $inputs {
+        lappend lines "v$name ${name}_src 0 $wave" "r$name ${name}_src $name 1k"
+    }
+
+    lappend lines {*}[chip::search_delays]
+    return $lines
+}
+
+# Bench around the slice and vfgen, TRIM from kit buffers or from the logic
+#
+# The header's seed draws in instance order, so the bias generator and the
+# slice come ahead of every other instance in each deck, and every run draws
+# the same sample in them. Sources draw nothing. The logic's own input
+# inverters load EDGE in its deck, in place of the loads of the others.
+proc slice_step::deck {title header currents setting control options} {
+    variable pixels
+    set root $rowbench::root
+    set logic [dict exists $options logic]
+    if {$logic == [dict exists $options code]} {
+        error "a deck takes either a code or the logic"
+    }
+    set lines [list "* $title" $header]
+    if {[dict exists $options reltol]} {
+        lappend lines ".option reltol=[dict get $options reltol]"
+    }
+    lappend lines [rowbench::slurp [rowbench::env SIGNOFF_NETLIST]]
+    if {$logic} {
+        set ctrl [chip::ctrl_text [rowbench::slurp [file join $root spice ctrl.spice]] $root 0]
+        lappend lines $ctrl
+    }
 
     # Feed the supply, the reference and RANGE
     lappend lines "vsupply vpwr 0 {vdd}" \
@@ -301,14 +414,6 @@ proc slice_step::deck {title header currents setting code control} {
         lappend lines "ipd$pixel pd$pixel 0 dc $current" "cpd$pixel pd$pixel 0 0.1p"
     }
 
-    # Drive TRIM through 1 kOhm and a kit buffer each
-    for {set bit 0} {$bit < 4} {incr bit} {
-        set level [expr {($code >> $bit) & 1 ? "{vdd}" : 0}]
-        lappend lines "vtrim$bit trim${bit}_src 0 dc $level" \
-            "rtrim$bit trim${bit}_src trim${bit}_in 1k" \
-            "xtrim$bit trim${bit}_in 0 0 vpwr vpwr trim$bit sky130_fd_sc_hd__buf_2"
-    }
-
     # Place the bias and the slice, the far end of the lateral chain open
     set pds {}
     set edges {}
@@ -319,12 +424,32 @@ proc slice_step::deck {title header currents setting code control} {
     lappend lines "xbias iref_pix range vf vg va vb vfl vbl vbh vpwr 0 vfgen" \
         "xslice $pds hl hr $edges trim0 trim1 trim2 trim3 vf vg va vb vfl vbl vbh vpwr 0 slice8"
 
-    # Load each EDGE with the logic's input inverter
-    foreach edge $edges {
-        lappend lines "xload_$edge $edge 0 0 vpwr vpwr ${edge}_n sky130_fd_sc_hd__inv_1"
+    if {$logic} {
+        # Drive TRIM from the logic
+        lappend lines {*}[ctrl_sources] [ctrl_instance $ctrl]
+    } else {
+        # Load each EDGE with the logic's input inverter
+        foreach edge $edges {
+            lappend lines "xload_$edge $edge 0 0 vpwr vpwr ${edge}_n sky130_fd_sc_hd__inv_1"
+        }
+
+        # Drive TRIM through 1 kOhm and a kit buffer each
+        set code [dict get $options code]
+        for {set bit 0} {$bit < 4} {incr bit} {
+            set level [expr {($code >> $bit) & 1 ? "{vdd}" : 0}]
+            lappend lines "vtrim$bit trim${bit}_src 0 dc $level" \
+                "rtrim$bit trim${bit}_src trim${bit}_in 1k" \
+                "xtrim$bit trim${bit}_in 0 0 vpwr vpwr trim$bit sky130_fd_sc_hd__buf_2"
+        }
     }
 
-    lappend lines ".control" "set num_threads=1" {*}$control ".endc" ".end"
+    if {[dict exists $options save]} {
+        lappend lines ".save [join [dict get $options save]]"
+    }
+
+    # Solve the logic's search with KLU, as the whole IP's search does
+    set solver [expr {$logic ? [list "option klu"] : {}}]
+    lappend lines ".control" "set num_threads=1" {*}$solver {*}$control ".endc" ".end"
     return [join $lines \n]
 }
 
@@ -355,11 +480,38 @@ proc slice_step::search {range devices} {
     set lit [dict get $setting lit]
     set control [list {*}[search_lines $search_vdd] {*}[draw_lines $devices]]
     set text [deck "slice8 trim search, $range range" $header \
-        [currents uniform $lit $lit] $setting 0 $control]
+        [currents uniform $lit $lit] $setting $control {code 0}]
     set log [simulate search_$range $text]
     set counts [search_counts $log $search_vdd]
     set result [trim_rule $counts]
     dict set result counts $counts
+    dict set result log $log
+    return $result
+}
+
+# The logic's own search on the slice under uniform light at 37 C and 1.8 V
+#
+# The search starts from the slice's operating point in reset, and CAL is
+# pulsed once the logic has left reset. The register is read on TRIM_OUT.
+proc slice_step::logic_search {range devices} {
+    variable ranges
+    variable search_temp
+    variable search_vdd
+    variable logic_reltol
+    set setting [dict get $ranges $range]
+    set header [retarget [rowbench::slurp [rowbench::env SIGNOFF_HEADER]] $search_temp $search_vdd]
+    set lit [dict get $setting lit]
+    set control [list {*}[chip::search_control $range $search_vdd] {*}[draw_lines $devices]]
+    set options [dict create logic 1 reltol $logic_reltol \
+        save {v(done_late) v(fail_late) v(cal_done) v(cal_fail) v(tout0) v(tout1) v(tout2) v(tout3)}]
+    set name logic_search_$range
+    set text [deck "slice8 logic trim search, $range range" $header \
+        [currents uniform $lit $lit] $setting $control $options]
+    set log [simulate $name $text]
+    if {[rowbench::fallbacks $log]} {
+        puts "$name: the operating point before reset came from the transient fallback"
+    }
+    set result [chip::search_result $log $search_vdd]
     dict set result log $log
     return $result
 }
@@ -387,7 +539,7 @@ proc slice_step::step {range code devices} {
     set currents [currents step [dict get $setting lit] [dict get $setting unlit]]
     set log [simulate step_$range \
         [deck "slice8 step, $range range" [rowbench::slurp [rowbench::env SIGNOFF_HEADER]] \
-            $currents $setting $code $control]]
+            $currents $setting $control [list code $code]]]
 
     # Check the code on the TRIM lines, then score the samples
     set levels {}
@@ -412,22 +564,30 @@ proc slice_step::main {} {
     set total 0
 
     foreach range [dict keys $ranges] {
-        # Search at 37 C and 1.8 V
+        # Search by operating points at 37 C and 1.8 V
         set trim [search $range $devices]
         lappend logs search_$range [dict get $trim log]
-        set code [dict get $trim code]
         set index 0
         foreach count [dict get $trim counts] {
             puts "fired_${range}_code_$index = $count"
             incr index
         }
-        puts "trim_code_$range = $code"
-        puts "trim_failed_$range = [dict get $trim failed]"
+        puts "op_code_$range = [dict get $trim code]"
+        puts "op_failed_$range = [dict get $trim failed]"
 
-        # Run the step at the stored code
+        # Search by the logic on the same slice and draw
+        set logic [logic_search $range $devices]
+        lappend logs logic_search_$range [dict get $logic log]
+        set code [dict get $logic code]
+        puts "logic_code_$range = $code"
+        puts "logic_failed_$range = [dict get $logic failed]"
+        puts "logic_end_ms_$range = [format %.2f [expr {1000.0 * [dict get $logic end]}]]"
+        puts "trim_code_$range = $code"
+
+        # Run the step at the logic's code
         set figures [step $range $code $devices]
         lappend logs step_$range [dict get $figures log]
-        set part [part $figures [dict get $trim failed]]
+        set part [part $figures [dict get $logic failed]]
         puts "false_px_$range = [dict get $figures false_px]"
         puts "missed_$range = [dict get $figures missed_boundaries]"
         puts "boundary_error_px_$range = [format %g [dict get $figures boundary_error_px]]"

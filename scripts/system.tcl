@@ -6,10 +6,6 @@ namespace eval system {
     variable phase_charge_nc 270.0
     variable charge_tolerance 0.05
     variable balance_limit_pct 1.0
-    variable clock_period 50e-6
-
-    # Length of the logic's search, in s
-    variable search_stops {bright 0.040 dim 0.240}
 
     # Bars: RST_N rises at 0.1 ms and TRIM_LOAD is held from the start, so
     # the stored code replaces 15 five clock cycles later, at about 0.35 ms.
@@ -41,12 +37,6 @@ proc system::failures {parts} {
     foreach range {bright dim} {
         if {![dict get $parts ${range}_cal_done] || [dict get $parts ${range}_cal_fail]} {
             lappend failed ${range}_trim
-        }
-        if {[dict get $parts ${range}_op_failed]} {
-            lappend failed ${range}_op_trim
-        }
-        if {[dict get $parts ${range}_code] != [dict get $parts ${range}_op_code]} {
-            lappend failed ${range}_codes_differ
         }
         if {[dict get $parts ${range}_p_offset_mv] > $still_mv} {
             lappend failed ${range}_not_still
@@ -150,212 +140,19 @@ proc system::settle_time {path band until} {
     return $settled
 }
 
-# Logic wrapper with the project root filled in
-#
-# CLK reaches the logic as a digital source. An analog clock puts two
-# breakpoints in every 50 us, which made a row run five times slower, and CLK
-# drives nothing but the logic. With static set, the co-simulated logic is
-# replaced by gates that pass TRIM_IN to TRIM and hold the stimulator idle;
-# every transistor stays where it is, so the seed draws the same sample.
-proc system::ctrl_text {text root static} {
-    set text [string map [list {%vd(CLK VSS) } {} {+ [ d_clk d_rst_n_b} {+ [ d_rst_n_b} \
-        {alogic [ d_clk } {alogic [ CLK }] $text]
-    set text [string map [list {$ROOT} $root] $text]
-    if {!$static} {
-        return $text
-    }
-
-    # Cut the logic instance and its model
-    set count [regsub {\nalogic \[[^\n]*(\n\+[^\n]*)*} $text {} text]
-    if {$count != 1} {
-        error "ctrl netlist holds $count logic instances"
-    }
-    set count [regsub {\n\.model ctrl_logic [^\n]*} $text {} text]
-    if {$count != 1} {
-        error "ctrl netlist holds $count logic models"
-    }
-
-    # Pass TRIM_IN through and hold the stimulator idle
-    set gates {}
-    foreach bit {0 1 2 3} {
-        lappend gates "apass_trim$bit d_trim_in${bit}_b d_trim$bit static_inverter" \
-            "apass_out$bit d_trim_in${bit}_b d_trim_out$bit static_inverter"
-    }
-    foreach name {busy cal_done cal_fail en sign unsign dcode0 dcode1 dcode2 dcode3 dcode4} {
-        lappend gates "ahold_$name d_$name static_low"
-    }
-    lappend gates "ahold_short d_short static_high" \
-        ".model static_inverter d_inverter" \
-        ".model static_low d_pulldown" \
-        ".model static_high d_pullup"
-    set count [regsub {\n\.ends ctrl} $text "\n[join $gates \n]\n.ends ctrl" text]
-    if {$count != 1} {
-        error "ctrl netlist has no end"
-    }
-    return $text
-}
-
-# Deck of the whole IP
-proc system::deck {title header currents setting options} {
-    variable clock_period
-    set root $rowbench::root
-    set lines [list "* $title" $header]
-
-    # A looser reltol halves the time points of a co-simulated search
-    if {[dict exists $options reltol]} {
-        lappend lines ".option reltol=[dict get $options reltol]"
-    }
-    lappend lines [dict get [rowbench::cells] text] \
-        [rowbench::slurp [file join $root spice row50.spice]]
-    set static [dict exists $options static]
-    lappend lines [ctrl_text [rowbench::slurp [file join $root spice ctrl.spice]] $root $static]
-    foreach name {stimulator akeril} {
-        lappend lines [rowbench::slurp [file join $root spice $name.spice]]
-    }
-
-    # Supplies and references
-    lappend lines "vsupply vpwr 0 {vdd}" "vsupplyh vpwrh 0 {vddh}" \
-        "iref vpwr iref_pix 10n" "istim 0 iref_stim 1u" \
-        "rrange range_src range 1k" \
-        "vrange range_src 0 [expr {[dict get $setting range] ? "{vdd}" : 0}]"
-
-    # Photodiodes: current source beside the junction capacitance
-    set pixel 0
-    set pds {}
-    set edges {}
-    foreach current $currents {
-        incr pixel
-        lappend lines "ipd$pixel pd$pixel 0 dc $current" "cpd$pixel pd$pixel 0 0.1p"
-        lappend pds pd$pixel
-        lappend edges edge$pixel
-        lappend lines "cedge$pixel edge$pixel 0 10f"
-    }
-
-    # Clock, reset and the other inputs through 1 kOhm
-    set frequency [expr {1.0 / $clock_period}]
-    lappend lines \
-        "vclock_rate clock_rate 0 1" \
-        "aclock clock_rate clk clock_20k" \
-        ".model clock_20k d_osc(cntl_array=\[0 2\] freq_array=\[$frequency $frequency\] duty_cycle=0.5 init_phase=0)" \
-        "vrst rst_src 0 [dict get $options reset]" \
-        "rrst rst_src rst_n 1k"
-    if {[dict exists $options extra_lines]} {
-        lappend lines {*}[dict get $options extra_lines]
-    }
-    foreach {name wave} [dict get $options inputs] {
-        lappend lines "v$name ${name}_src 0 $wave" "r$name ${name}_src $name 1k"
-    }
-
-    # Electrode and the top cell
-    lappend lines "velectrode e1 e1m 0" "relectrode e1m em 1k" "celectrode em e2 1u" \
-        "xtop vpwr 0 vpwrh iref_pix iref_stim range clk rst_n cal stim\
-            code0 code1 code2 code3 code4 trim_in0 trim_in1 trim_in2 trim_in3 trim_load\
-            tout0 tout1 tout2 tout3 busy cal_done cal_fail e1 e2 $pds $edges akeril"
-    if {[dict exists $options save] && [llength [dict get $options save]]} {
-        lappend lines ".save [join [dict get $options save]]"
-    }
-
-    # Solve with KLU where asked. rowbench::solve repeats the bar on the row
-    # alone with Sparse 1.3 where it fell back. The searches count an
-    # unsolved code as firing, and the logic's search starts from reset, so
-    # neither runs again. The bar patterns keep Sparse 1.3, which solved all
-    # six of them in the last schematic sign-off while KLU failed the bright
-    # one on the extracted row at tt, because a second run would double them.
-    set solver [expr {[dict exists $options klu] ? [list "option klu"] : {}}]
-    lappend lines ".control" "set num_threads=1" {*}$solver {*}[dict get $options control] \
-        ".endc" ".end"
-    return [join $lines \n]
-}
-
-# Idle levels of the inputs that a run does not use
-proc system::idle_inputs {} {
-    set inputs {cal 0 stim 0 trim_load 0}
-    foreach name {code0 code1 code2 code3 code4 trim_in0 trim_in1 trim_in2 trim_in3} {
-        lappend inputs $name 0
-    }
-    return $inputs
-}
-
-# The logic's own search under uniform light, at the corner's conditions
-proc system::logic_search {range} {
-    variable search_stops
-    set setting [dict get $rowbench::ranges $range]
-    set header [rowbench::slurp [rowbench::env SIGNOFF_HEADER]]
-    set supply [rowbench::env SIGNOFF_VDD]
-    set tmax [dict get $setting tmax]
-    set stop [dict get $search_stops $range]
-    set view [dict get [rowbench::cells] view]
-    set control [list \
-        "stop when v(done_late) > [expr {0.5 * $supply}]" \
-        "stop when v(fail_late) > [expr {0.5 * $supply}]" \
-        "tran $tmax $stop 0 $tmax" \
-        {*}[rowbench::draw_lines $view xtop.xrow] \
-        "let last = length(time) - 1" \
-        "let search_end = time\[last\]" \
-        "echo \"search_s = \$&search_end\"" \
-        "let level0 = v(tout0)\[last\]" "let level1 = v(tout1)\[last\]" \
-        "let level2 = v(tout2)\[last\]" "let level3 = v(tout3)\[last\]" \
-        "echo \"trim_levels = \$&level0 \$&level1 \$&level2 \$&level3\"" \
-        "let done_level = v(cal_done)\[last\]" "let fail_level = v(cal_fail)\[last\]" \
-        "echo \"cal_done_v = \$&done_level\"" \
-        "echo \"cal_fail_v = \$&fail_level\""]
-
-    # Read the register about three cycles after the search ends
-    set inputs [dict merge [idle_inputs] [list cal [rowbench::pulse 0.3e-3 0.5e-3]]]
-    set options [dict create inputs $inputs control $control reltol 3e-3 klu 1 \
-        reset "pwl(0 0 0.1m 0 0.10001m {vdd})" \
-        extra_lines [list "rdone cal_done done_late 1meg" "cdone done_late 0 200p" \
-            "rfail cal_fail fail_late 1meg" "cfail fail_late 0 200p"] \
-        save {v(done_late) v(fail_late) v(cal_done) v(cal_fail)
-            v(tout0) v(tout1) v(tout2) v(tout3)}]
-    set lit [dict get $setting lit]
-    set text [deck "logic trim search" $header [rowbench::currents uniform $lit $lit 50] \
-        $setting $options]
-    set log [rowbench::simulate ${range}_search $text]
-    if {[rowbench::fallbacks $log]} {
-        puts "${range}_search: the operating point before reset came from the transient fallback"
-    }
-
-    # Stored code from the register
-    set levels [rowbench::printed_list $log trim_levels 4]
-    set done [expr {[rowbench::printed $log cal_done_v] > 0.5 * $supply}]
-    set failed [expr {[rowbench::printed $log cal_fail_v] > 0.5 * $supply}]
-    return [dict create code [rowbench::code $levels $supply] done $done failed $failed log $log]
-}
-
-# Operating-point search on the same row, at the corner's conditions
-proc system::op_search {range} {
-    set setting [dict get $rowbench::ranges $range]
-    set header [rowbench::slurp [rowbench::env SIGNOFF_HEADER]]
-    set supply [rowbench::env SIGNOFF_VDD]
-    set view [dict get [rowbench::cells] view]
-    set control [rowbench::search_lines $view xtop.xrow \
-        {vtrim_in0 vtrim_in1 vtrim_in2 vtrim_in3} \
-        {xtop.trim0 xtop.trim1 xtop.trim2 xtop.trim3} $supply]
-    lappend control {*}[rowbench::draw_lines $view xtop.xrow]
-    set options [dict create static 1 inputs [idle_inputs] control $control reset "dc {vdd}" \
-        klu 1]
-    set lit [dict get $setting lit]
-    set text [deck "operating-point trim search" $header \
-        [rowbench::currents uniform $lit $lit 50] $setting $options]
-    set log [rowbench::simulate ${range}_op_search $text]
-    set counts [rowbench::search_counts $log $supply]
-    set result [rowbench::trim_rule $counts]
-    dict set result counts $counts
-    dict set result log $log
-    return $result
-}
-
 # Photoreceptor levels of the bar on the row alone
 #
-# Under the bar the top cell's operating point can fail every stepping
-# method and end in ngspice's transient fallback, which leaves P off its DC
-# level. The row alone converges. Its P levels serve as nodesets for the top
-# cell and as the DC levels that the bar must show when its window opens.
+# The row alone converges where the top cell's operating point under the
+# bar has ended in ngspice's transient fallback. Its P levels serve as
+# nodesets for the top cell and as the DC levels that the bar must show
+# when its window opens. The row deck places the bias generator and the row
+# as the top cell does, so both draw the same sample, which the caller
+# checks with the printed threshold shifts.
 proc system::bar_levels {range} {
     set setting [dict get $rowbench::ranges $range]
     set header [rowbench::slurp [rowbench::env SIGNOFF_HEADER]]
-    set control [list op]
+    set view [dict get [rowbench::cells] view]
+    set control [list op {*}[rowbench::draw_lines $view xrow]]
     set names {}
     for {set pixel 1} {$pixel <= 50} {incr pixel} {
         lappend control "let level$pixel = v(pd$pixel)"
@@ -368,7 +165,7 @@ proc system::bar_levels {range} {
     if {[rowbench::fallbacks $log]} {
         error "the $range bar on the row alone has no DC operating point"
     }
-    return [rowbench::printed_list $log photoreceptor_levels 50]
+    return [dict create levels [rowbench::printed_list $log photoreceptor_levels 50] log $log]
 }
 
 # Largest distance in mV between the columns of a table at one time and their levels
@@ -424,7 +221,7 @@ proc system::pattern {range code options} {
     }
 
     # Hold TRIM_LOAD from the start, so the logic loads as soon as it leaves reset
-    set inputs [dict merge [idle_inputs] [list trim_load \
+    set inputs [dict merge [chip::idle_inputs] [list trim_load \
         "pwl(0 {vdd} $load_end {vdd} [expr {$load_end + 10e-9}] 0)"]]
     foreach bit {0 1 2 3} {
         dict set inputs trim_in$bit [expr {($code >> $bit) & 1 ? "{vdd}" : 0}]
@@ -436,7 +233,8 @@ proc system::pattern {range code options} {
     if {[dict exists $options saved]} {
         lappend saved {*}[dict get $options saved]
     }
-    set levels [bar_levels $range]
+    set reference [bar_levels $range]
+    set levels [dict get $reference levels]
     set nodes {}
     set pixel 0
     foreach level $levels {
@@ -444,12 +242,12 @@ proc system::pattern {range code options} {
         lappend nodes "v(pd$pixel)=$level"
     }
     set release [expr {$reset_release + 10e-9}]
-    set deck_options [dict create inputs $inputs control $control save $saved reltol 3e-3 \
+    set deck_options [dict create inputs $inputs control $control save $saved reltol 3e-3 klu 1 \
         reset "pwl(0 0 $reset_release 0 $release {vdd})" \
         extra_lines [list ".nodeset [join $nodes]"]]
     set currents [rowbench::currents bar [dict get $setting lit] [dict get $setting unlit] 50]
-    set log [rowbench::simulate ${range}_pattern \
-        [deck "$range bar" $header $currents $setting $deck_options]]
+    set log [rowbench::solve ${range}_pattern \
+        [chip::deck "$range bar" $header $currents $setting $deck_options]]
     if {[rowbench::fallbacks $log]} {
         puts "${range}_pattern: the operating point came from the transient fallback"
     }
@@ -463,6 +261,7 @@ proc system::pattern {range code options} {
     dict set figures edge_settle [last_crossing [file join $dir ${range}_pattern.edges.txt] \
         [expr {0.5 * [rowbench::env SIGNOFF_VDD]}] $to]
     dict set figures log $log
+    dict set figures levels_log [dict get $reference log]
     return $figures
 }
 
@@ -473,19 +272,14 @@ proc system::main {} {
     set parts [dict create]
     set logs {}
 
-    # Trim both ranges by the logic and by operating points
+    # Trim both ranges by the logic
     foreach range {bright dim} {
-        set trim [logic_search $range]
+        set trim [chip::logic_search $range [rowbench::slurp [rowbench::env SIGNOFF_HEADER]] \
+            $supply ${range}_search]
         dict set parts ${range}_code [dict get $trim code]
         dict set parts ${range}_cal_done [dict get $trim done]
-        dict set parts ${range}_cal_fail [dict get $trim failed]
+        dict set parts ${range}_cal_fail [dict get $trim cal_fail]
         lappend logs ${range}_search [dict get $trim log]
-
-        set trim [op_search $range]
-        dict set parts ${range}_op_code [dict get $trim code]
-        dict set parts ${range}_op_failed [dict get $trim failed]
-        rowbench::print_counts ${range}_op_ [dict get $trim counts]
-        lappend logs ${range}_op_search [dict get $trim log]
     }
 
     # Bright bar at the logic's code, then one pair at code 31
@@ -505,7 +299,7 @@ proc system::main {} {
         saved {v(em) v(e2) v(xtop.sign) v(xtop.unsign)}]
     set figures [pattern bright [dict get $parts bright_code] $options]
     set log [dict get $figures log]
-    lappend logs bright_pattern $log
+    lappend logs bright_pattern $log bright_levels [dict get $figures levels_log]
     foreach name {boundary_error_px false_px p_offset_mv} {
         dict set parts bright_$name [dict get $figures $name]
     }
@@ -518,7 +312,7 @@ proc system::main {} {
 
     # Dim bar at the logic's code
     set figures [pattern dim [dict get $parts dim_code] {}]
-    lappend logs dim_pattern [dict get $figures log]
+    lappend logs dim_pattern [dict get $figures log] dim_levels [dict get $figures levels_log]
     foreach name {boundary_error_px false_px p_offset_mv} {
         dict set parts dim_$name [dict get $figures $name]
     }

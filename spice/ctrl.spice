@@ -8,6 +8,9 @@
 + TRIM_OUT0 TRIM_OUT1 TRIM_OUT2 TRIM_OUT3 BUSY CAL_DONE CAL_FAIL EN SIGN UNSIGN SHORT DCODE0 DCODE1
 + DCODE2 DCODE3 DCODE4 VDD VSS
 
+* CLK stays unconnected in co-simulation, where the logic runs its own
+* 20 kHz clock. The mapped logic of the quiescent bench takes it.
+
 * Invert each input with a kit cell
 xinv_rst_n RST_N VSS VSS VDD VDD rst_n_b sky130_fd_sc_hd__inv_1
 xinv_cal CAL VSS VSS VDD VDD cal_b sky130_fd_sc_hd__inv_1
@@ -74,8 +77,8 @@ xinv_edge48 EDGE48 VSS VSS VDD VDD edge48_b sky130_fd_sc_hd__inv_1
 xinv_edge49 EDGE49 VSS VSS VDD VDD edge49_b sky130_fd_sc_hd__inv_1
 xinv_edge50 EDGE50 VSS VSS VDD VDD edge50_b sky130_fd_sc_hd__inv_1
 
-* Sample the clock and the inverted inputs
-abridge_in [ %vd(CLK VSS) %vd(rst_n_b VSS) %vd(cal_b VSS) %vd(stim_b VSS) %vd(range_b VSS)
+* Sample the inverted inputs
+abridge_in [ %vd(rst_n_b VSS) %vd(cal_b VSS) %vd(stim_b VSS) %vd(range_b VSS)
 + %vd(code0_b VSS) %vd(code1_b VSS) %vd(code2_b VSS) %vd(code3_b VSS) %vd(code4_b VSS)
 + %vd(trim_in0_b VSS) %vd(trim_in1_b VSS) %vd(trim_in2_b VSS) %vd(trim_in3_b VSS)
 + %vd(trim_load_b VSS) %vd(edge1_b VSS) %vd(edge2_b VSS) %vd(edge3_b VSS) %vd(edge4_b VSS)
@@ -89,7 +92,7 @@ abridge_in [ %vd(CLK VSS) %vd(rst_n_b VSS) %vd(cal_b VSS) %vd(stim_b VSS) %vd(ra
 + %vd(edge40_b VSS) %vd(edge41_b VSS) %vd(edge42_b VSS) %vd(edge43_b VSS) %vd(edge44_b VSS)
 + %vd(edge45_b VSS) %vd(edge46_b VSS) %vd(edge47_b VSS) %vd(edge48_b VSS) %vd(edge49_b VSS)
 + %vd(edge50_b VSS) ]
-+ [ d_clk d_rst_n_b d_cal_b d_stim_b d_range_b d_code0_b d_code1_b d_code2_b d_code3_b d_code4_b
++ [ d_rst_n_b d_cal_b d_stim_b d_range_b d_code0_b d_code1_b d_code2_b d_code3_b d_code4_b
 + d_trim_in0_b d_trim_in1_b d_trim_in2_b d_trim_in3_b d_trim_load_b d_edge1_b d_edge2_b d_edge3_b
 + d_edge4_b d_edge5_b d_edge6_b d_edge7_b d_edge8_b d_edge9_b d_edge10_b d_edge11_b d_edge12_b
 + d_edge13_b d_edge14_b d_edge15_b d_edge16_b d_edge17_b d_edge18_b d_edge19_b d_edge20_b d_edge21_b
@@ -99,7 +102,7 @@ abridge_in [ %vd(CLK VSS) %vd(rst_n_b VSS) %vd(cal_b VSS) %vd(stim_b VSS) %vd(ra
 + d_edge49_b d_edge50_b ] ctrl_in_bridge
 
 * Run akeril_ctrl in Icarus
-alogic [ d_clk d_rst_n_b d_cal_b d_stim_b d_range_b d_code0_b d_code1_b d_code2_b d_code3_b
+alogic [ d_rst_n_b d_cal_b d_stim_b d_range_b d_code0_b d_code1_b d_code2_b d_code3_b
 + d_code4_b d_trim_in0_b d_trim_in1_b d_trim_in2_b d_trim_in3_b d_trim_load_b d_edge1_b d_edge2_b
 + d_edge3_b d_edge4_b d_edge5_b d_edge6_b d_edge7_b d_edge8_b d_edge9_b d_edge10_b d_edge11_b
 + d_edge12_b d_edge13_b d_edge14_b d_edge15_b d_edge16_b d_edge17_b d_edge18_b d_edge19_b d_edge20_b
@@ -107,31 +110,36 @@ alogic [ d_clk d_rst_n_b d_cal_b d_stim_b d_range_b d_code0_b d_code1_b d_code2_
 + d_edge30_b d_edge31_b d_edge32_b d_edge33_b d_edge34_b d_edge35_b d_edge36_b d_edge37_b d_edge38_b
 + d_edge39_b d_edge40_b d_edge41_b d_edge42_b d_edge43_b d_edge44_b d_edge45_b d_edge46_b d_edge47_b
 + d_edge48_b d_edge49_b d_edge50_b ]
-+ [ d_trim0 d_trim1 d_trim2 d_trim3 d_trim_out0 d_trim_out1 d_trim_out2 d_trim_out3 d_busy
-+ d_cal_done d_cal_fail d_en d_sign d_unsign d_short d_dcode0 d_dcode1 d_dcode2 d_dcode3 d_dcode4 ] ctrl_logic
++ [ d_trim0_b d_trim1_b d_trim2_b d_trim3_b d_trim_out0_b d_trim_out1_b d_trim_out2_b d_trim_out3_b d_busy
++ d_cal_done d_cal_fail d_en d_sign d_unsign d_short_b d_dcode0 d_dcode1 d_dcode2 d_dcode3 d_dcode4 ] ctrl_logic
 
 * Drive the outputs through kit buffers
-abridge_out [ d_trim0 d_trim1 d_trim2 d_trim3 d_trim_out0 d_trim_out1 d_trim_out2 d_trim_out3 d_busy
-+ d_cal_done d_cal_fail d_en d_sign d_unsign d_short d_dcode0 d_dcode1 d_dcode2 d_dcode3 d_dcode4 ]
-+ [ %vd(trim0_a VSS) %vd(trim1_a VSS) %vd(trim2_a VSS) %vd(trim3_a VSS) %vd(trim_out0_a VSS)
-+ %vd(trim_out1_a VSS) %vd(trim_out2_a VSS) %vd(trim_out3_a VSS) %vd(busy_a VSS) %vd(cal_done_a VSS)
-+ %vd(cal_fail_a VSS) %vd(en_a VSS) %vd(sign_a VSS) %vd(unsign_a VSS) %vd(short_a VSS)
+*
+* TRIM, TRIM_OUT and SHORT leave the logic inverted and pass a kit inverter.
+* The co-simulation bridge holds every output at zero until the logic first runs, which is
+* after the operating point, so that point sees their reset levels (code 15,
+* SHORT on) and not code 0, where a row under uniform light rests near its trips.
+abridge_out [ d_trim0_b d_trim1_b d_trim2_b d_trim3_b d_trim_out0_b d_trim_out1_b d_trim_out2_b d_trim_out3_b d_busy
++ d_cal_done d_cal_fail d_en d_sign d_unsign d_short_b d_dcode0 d_dcode1 d_dcode2 d_dcode3 d_dcode4 ]
++ [ %vd(trim0_b VSS) %vd(trim1_b VSS) %vd(trim2_b VSS) %vd(trim3_b VSS) %vd(trim_out0_b VSS)
++ %vd(trim_out1_b VSS) %vd(trim_out2_b VSS) %vd(trim_out3_b VSS) %vd(busy_a VSS) %vd(cal_done_a VSS)
++ %vd(cal_fail_a VSS) %vd(en_a VSS) %vd(sign_a VSS) %vd(unsign_a VSS) %vd(short_b VSS)
 + %vd(dcode0_a VSS) %vd(dcode1_a VSS) %vd(dcode2_a VSS) %vd(dcode3_a VSS) %vd(dcode4_a VSS) ] ctrl_out_bridge
-xbuf_trim0 trim0_a VSS VSS VDD VDD TRIM0 sky130_fd_sc_hd__buf_2
-xbuf_trim1 trim1_a VSS VSS VDD VDD TRIM1 sky130_fd_sc_hd__buf_2
-xbuf_trim2 trim2_a VSS VSS VDD VDD TRIM2 sky130_fd_sc_hd__buf_2
-xbuf_trim3 trim3_a VSS VSS VDD VDD TRIM3 sky130_fd_sc_hd__buf_2
-xbuf_trim_out0 trim_out0_a VSS VSS VDD VDD TRIM_OUT0 sky130_fd_sc_hd__buf_2
-xbuf_trim_out1 trim_out1_a VSS VSS VDD VDD TRIM_OUT1 sky130_fd_sc_hd__buf_2
-xbuf_trim_out2 trim_out2_a VSS VSS VDD VDD TRIM_OUT2 sky130_fd_sc_hd__buf_2
-xbuf_trim_out3 trim_out3_a VSS VSS VDD VDD TRIM_OUT3 sky130_fd_sc_hd__buf_2
+xinv_trim0_out trim0_b VSS VSS VDD VDD TRIM0 sky130_fd_sc_hd__inv_2
+xinv_trim1_out trim1_b VSS VSS VDD VDD TRIM1 sky130_fd_sc_hd__inv_2
+xinv_trim2_out trim2_b VSS VSS VDD VDD TRIM2 sky130_fd_sc_hd__inv_2
+xinv_trim3_out trim3_b VSS VSS VDD VDD TRIM3 sky130_fd_sc_hd__inv_2
+xinv_trim_out0_out trim_out0_b VSS VSS VDD VDD TRIM_OUT0 sky130_fd_sc_hd__inv_2
+xinv_trim_out1_out trim_out1_b VSS VSS VDD VDD TRIM_OUT1 sky130_fd_sc_hd__inv_2
+xinv_trim_out2_out trim_out2_b VSS VSS VDD VDD TRIM_OUT2 sky130_fd_sc_hd__inv_2
+xinv_trim_out3_out trim_out3_b VSS VSS VDD VDD TRIM_OUT3 sky130_fd_sc_hd__inv_2
 xbuf_busy busy_a VSS VSS VDD VDD BUSY sky130_fd_sc_hd__buf_2
 xbuf_cal_done cal_done_a VSS VSS VDD VDD CAL_DONE sky130_fd_sc_hd__buf_2
 xbuf_cal_fail cal_fail_a VSS VSS VDD VDD CAL_FAIL sky130_fd_sc_hd__buf_2
 xbuf_en en_a VSS VSS VDD VDD EN sky130_fd_sc_hd__buf_2
 xbuf_sign sign_a VSS VSS VDD VDD SIGN sky130_fd_sc_hd__buf_2
 xbuf_unsign unsign_a VSS VSS VDD VDD UNSIGN sky130_fd_sc_hd__buf_2
-xbuf_short short_a VSS VSS VDD VDD SHORT sky130_fd_sc_hd__buf_2
+xinv_short_out short_b VSS VSS VDD VDD SHORT sky130_fd_sc_hd__inv_2
 xbuf_dcode0 dcode0_a VSS VSS VDD VDD DCODE0 sky130_fd_sc_hd__buf_2
 xbuf_dcode1 dcode1_a VSS VSS VDD VDD DCODE1 sky130_fd_sc_hd__buf_2
 xbuf_dcode2 dcode2_a VSS VSS VDD VDD DCODE2 sky130_fd_sc_hd__buf_2

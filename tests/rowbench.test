@@ -481,6 +481,54 @@ test search-2 {a search whose code 0 fell back counts it unsolved, in one run} {
     list [search_runs 37 $fallback] [search_runs 10 $fallback]
 } {{{unsolved 0} {search_x {{option klu}}}} {{unsolved 0} {search_x {{option klu}}}}}
 
+# The logic's search with canned logs, at a temperature of its own
+proc logic_runs {temp log} {
+    set header [makeFile ".temp 10\n.param vdd=1.62\n.param vddh=3.135\n" header.spice]
+    set saved [list [array get ::env SIGNOFF_HEADER] [array get ::env ROOT] $rowbench::cells]
+    set ::env(SIGNOFF_HEADER) $header
+    set rowbench::cells [dict create text "" view $::schematic_view]
+    rename rowbench::simulate real_simulate
+    proc rowbench::simulate {name text} {
+        set ::deck $text
+        return $::canned
+    }
+    set ::canned $log
+    try {
+        set result [rowbench::logic_search dim $temp logic_x]
+    } finally {
+        rename rowbench::simulate {}
+        rename real_simulate rowbench::simulate
+        lassign $saved variables root rowbench::cells
+        unset -nocomplain ::env(SIGNOFF_HEADER)
+        array set ::env $variables
+        removeFile header.spice
+    }
+    list [dict get $result code] [dict get $result done] [dict get $result failed] \
+        [regexp -line {^\.temp 45$} $::deck] [regexp -line {^\.param vdd=1.8$} $::deck] \
+        [regexp {alogic \[ d_rst_n_b } $::deck]
+}
+
+proc logic_log {levels done fail} {
+    return "search_s = 0.0917\ntrim_levels = $levels\ncal_done_v = $done\ncal_fail_v = $fail\n"
+}
+
+test logic-search-1 {the register's code is read least significant bit first, at the asked temperature} {
+    list [logic_runs 45 [logic_log "0 1.8 0 0" 1.8 0]] [logic_runs 45 [logic_log "1.8 0 0 1.8" 1.8 0]]
+} {{2 1 0 1 1 1} {9 1 0 1 1 1}}
+
+test logic-search-2 {CAL_FAIL fails, and so does a search with neither flag} {
+    list [lrange [logic_runs 45 [logic_log "1.8 1.8 1.8 1.8" 0 1.8]] 0 2] \
+        [lrange [logic_runs 45 [logic_log "0 1.8 0 0" 0 0]] 0 2]
+} {{15 0 1} {2 0 1}}
+
+test logic-search-3 {a register level between the rails is an error} -body {
+    logic_runs 45 [logic_log "0 0.9 0 0" 1.8 0]
+} -returnCodes error -match glob -result {*neither low nor high*}
+
+test logic-search-4 {a log without the register is an error} -body {
+    logic_runs 45 "search_s = 0.0917\ncal_done_v = 1.8\ncal_fail_v = 0\n"
+} -returnCodes error -match glob -result {*printed no trim_levels*}
+
 # CPU time from the shell's times
 test cpu-1 {children's user and system time are added} {
     format %.3f [rowbench::cpu_seconds "0m0.000000s 0m0.000000s\n1m0.530000s 0m1.520000s\n"]

@@ -199,6 +199,159 @@ test devices-3 {a netlist without the slice fails} -body {
     slice_step::draw_devices ".subckt vfgen IREF\n.ends\n"
 } -returnCodes error -match glob -result {*no slice8*}
 
+# Logs and the logic's result
+test log-1 {time reversals of the Icarus bridge are counted, not failed} {
+    slice_step::check_log run [slurp_case slice_step_reversals.txt]
+} 3
+
+test log-2 {another problem beside the reversals fails} -body {
+    slice_step::check_log run [slurp_case slice_step_reversals_error.txt]
+} -returnCodes error -match glob -result {*problem in run: Warning: singular matrix*}
+
+test log-3 {a cut reversal line is an error like any other} -body {
+    slice_step::check_log run [slurp_case slice_step_reversals_garbled.txt]
+} -returnCodes error -match glob -result {*Error: time reversal*}
+
+test log-4 {a clean log has no reversal} {
+    slice_step::check_log run [slurp_case slice_search.txt]
+} 0
+
+# Logic pins
+proc pin_map {text} {
+    set nodes [lrange [slice_step::ctrl_instance $text] 1 end-1]
+    regexp {\n\.subckt ctrl ([^\n]*(\n\+[^\n]*)*)} "\n$text" -> pins
+    set pins [regexp -all -inline {[^\s+]+} $pins]
+    if {[llength $pins] != [llength $nodes]} {
+        error "[llength $nodes] nodes for [llength $pins] pins"
+    }
+    set map [dict create]
+    foreach pin $pins node $nodes {
+        dict set map $pin $node
+    }
+    return $map
+}
+
+test ctrl-1 {the project's logic: EDGE1-8 from the slice, EDGE9-50 low, TRIM to the slice} {
+    set map [pin_map [rowbench::slurp [file join $here .. spice ctrl.spice]]]
+    list [dict get $map EDGE1] [dict get $map EDGE8] [dict get $map EDGE9] [dict get $map EDGE50] \
+        [dict get $map TRIM0] [dict get $map TRIM2] [dict get $map TRIM_OUT1] \
+        [dict get $map TRIM_OUT3] [dict get $map CAL_DONE] [dict get $map CAL_FAIL] \
+        [dict get $map CLK] [dict get $map VDD] [dict get $map VSS]
+} {edge1 edge8 0 0 trim0 trim2 tout1 tout3 cal_done cal_fail clk vpwr 0}
+
+test ctrl-2 {nodes follow the pins by name, whatever their order} {
+    slice_step::ctrl_instance [slurp_case slice_step_ctrl_shuffled.spice]
+} {xctrl 0 vpwr trim3 trim2 trim1 trim0 tout3 tout2 tout1 tout0 cal_fail cal_done 0 edge8 edge7 edge6 edge5 edge4 edge3 edge2 edge1 range cal rst_n clk ctrl}
+
+test ctrl-3 {a logic without TRIM2 fails} -body {
+    slice_step::ctrl_instance [slurp_case slice_step_ctrl_no_trim2.spice]
+} -returnCodes error -match glob -result {*no pin TRIM2*}
+
+test ctrl-4 {a netlist without the logic fails} -body {
+    slice_step::ctrl_instance [slurp_case slice_step_netlist.spice]
+} -returnCodes error -match glob -result {*no subckt ctrl*}
+
+test ctrl-5 {an unknown pin fails} -body {
+    slice_step::ctrl_instance ".subckt ctrl CLK SCAN_IN VSS\n.ends ctrl\n"
+} -returnCodes error -match glob -result {*no node for logic pin SCAN_IN*}
+
+test ctrl-6 {a pin listed twice fails} -body {
+    slice_step::ctrl_instance ".subckt ctrl CLK EDGE3\n+ edge3 VSS\n.ends ctrl\n"
+} -returnCodes error -match glob -result {*EDGE3 is listed twice*}
+
+test ctrl-7 {an EDGE outside the row fails} -body {
+    slice_step::ctrl_node EDGE51
+} -returnCodes error -match glob -result {*outside EDGE1 to EDGE50*}
+
+# Decks
+proc instances {text} {
+    regsub -all -nocase -line {^\.subckt(.|\n)*?^\.ends.*$} $text {} text
+    set names {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^(x\S*)} $line -> name]} {
+            lappend names $name
+        }
+    }
+    return $names
+}
+
+proc test_deck {options} {
+    set ::env(SIGNOFF_NETLIST) [case slice_step_netlist.spice]
+    set setting [dict get $slice_step::ranges bright]
+    set currents [slice_step::currents step 25e-9 10e-12]
+    slice_step::deck title "* header" $currents $setting {{echo done}} $options
+}
+
+test deck-1 {buffers: the bias and the slice first, then the loads and the buffers} {
+    instances [test_deck {code 5}]
+} {xbias xslice xload_edge1 xload_edge2 xload_edge3 xload_edge4 xload_edge5 xload_edge6 xload_edge7 xload_edge8 xtrim0 xtrim1 xtrim2 xtrim3}
+
+test deck-2 {buffers: TRIM sources of code 5, least significant bit first} {
+    regexp -all -inline -line {^vtrim[0-3] .*$} [test_deck {code 5}]
+} {{vtrim0 trim0_src 0 dc {vdd}} {vtrim1 trim1_src 0 dc 0} {vtrim2 trim2_src 0 dc {vdd}} {vtrim3 trim3_src 0 dc 0}}
+
+test deck-3 {logic: the bias and the slice first, then the logic alone} {
+    instances [test_deck {logic 1 reltol 3e-3}]
+} {xbias xslice xctrl}
+
+test deck-4 {logic: KLU, one thread, the looser reltol, no TRIM sources} {
+    set text [test_deck {logic 1 reltol 3e-3 save {v(tout0) v(cal_done)}}]
+    list [regexp -all -line {^option klu$} $text] [regexp -all -line {^set num_threads=1$} $text] \
+        [regexp -all -line {^\.option reltol=3e-3$} $text] [regexp -all -line {^vtrim[0-3] } $text] \
+        [regexp -all -line {^\.save v\(tout0\) v\(cal_done\)$} $text]
+} {1 1 1 0 1}
+
+proc pwl_points {line} {
+    if {![regexp {pwl\(([^)]*)\)} $line -> points]} {
+        error "no pwl in $line"
+    }
+    set result {}
+    foreach point $points {
+        lappend result [expr {[string is double -strict $point] ? [format %.6g $point] : $point}]
+    }
+    return $result
+}
+
+test deck-5 {logic: CLK held low, reset released at 0.1 ms, CAL from 0.3 to 0.5 ms} {
+    set text [test_deck {logic 1}]
+    list [regexp -all -inline -line {^v\S* clk .*$} $text] \
+        [pwl_points [regexp -inline -line {^vrst .*$} $text]] \
+        [pwl_points [regexp -inline -line {^vcal .*$} $text]]
+} {{{vclock clk 0 0}} {0 0 0.0001 0 0.00010001 vdd} {0 0 0.0003 0 0.00030001 vdd 0.0005 vdd 0.00050001 0}}
+
+test deck-6 {logic: every input through 1 kOhm, the delayed flags through 1 MOhm and 200 pF} {
+    set text [test_deck {logic 1}]
+    set inputs {}
+    foreach {-> name} [regexp -all -inline -line {^r(\S+) \S+_src \S+ 1k$} $text] {
+        lappend inputs $name
+    }
+    list [lsort $inputs] [regexp -all -inline -line {^[rc](done|fail) .*$} $text]
+} {{cal code0 code1 code2 code3 code4 range rst stim trim_in0 trim_in1 trim_in2 trim_in3 trim_load} {{rdone cal_done done_late 1meg} done {cdone done_late 0 200p} done {rfail cal_fail fail_late 1meg} fail {cfail fail_late 0 200p} fail}}
+
+test deck-7 {buffer decks take no KLU} {
+    regexp -all -line {^option klu$} [test_deck {code 0}]
+} 0
+
+test deck-8 {a deck with neither a code nor the logic fails} -body {
+    test_deck {}
+} -returnCodes error -match glob -result {*either a code or the logic*}
+
+test deck-9 {a deck with both fails} -body {
+    test_deck {code 2 logic 1}
+} -returnCodes error -match glob -result {*either a code or the logic*}
+
+test deck-10 {seven photocurrents fail} -body {
+    set ::env(SIGNOFF_NETLIST) [case slice_step_netlist.spice]
+    slice_step::deck title "* header" [lrange [slice_step::currents uniform 1e-9 1e-9] 1 end] \
+        [dict get $slice_step::ranges dim] {} {code 0}
+} -returnCodes error -match glob -result {*7 photocurrents for 8 pixels*}
+
+test deck-11 {a missing netlist fails} -body {
+    set ::env(SIGNOFF_NETLIST) [case slice_step_none.spice]
+    slice_step::deck title "* header" [slice_step::currents uniform 1e-9 1e-9] \
+        [dict get $slice_step::ranges dim] {} {code 0}
+} -returnCodes error -match glob -result {*no such file*}
+
 # Header and CPU time
 test retarget-1 {temperature and supply are replaced} {
     slice_step::retarget "* h\n.temp 10\n.param vdd=1.62\n.param vddh=3.135\n" 37 1.8

@@ -6,7 +6,7 @@ source [file join [file dirname [file normalize [info script]]] .. scripts syste
 
 proc parts {args} {
     set parts [dict create bright_cal_done 1 bright_cal_fail 0 dim_cal_done 1 dim_cal_fail 0 \
-        bright_code 2 bright_op_code 2 bright_op_failed 0 dim_code 1 dim_op_code 1 dim_op_failed 0 \
+        bright_code 2 dim_code 1 \
         bright_boundary_error_px 0 bright_false_px 0 dim_boundary_error_px 1 dim_false_px 0 \
         bright_p_offset_mv 0.2 dim_p_offset_mv 0.9 bright_edge_settle_ms 0.41 dim_edge_settle_ms 9.8 \
         anodic_nc 270 cathodic_nc 268 imbalance_pct 0.7]
@@ -50,14 +50,6 @@ test failures-6 {a missing part is an error} -body {
     system::failures [dict remove [parts] anodic_nc]
 } -returnCodes error -match glob -result {*anodic_nc*}
 
-test failures-7 {codes that differ between the two searches fail, either way round} {
-    list [system::failures [parts bright_op_code 3]] [system::failures [parts dim_code 2]]
-} {bright_codes_differ dim_codes_differ}
-
-test failures-8 {a failed operating-point search fails} {
-    system::failures [parts dim_op_failed 1]
-} dim_op_trim
-
 test failures-10 {a bar whose EDGE still changes after its window opens fails} {
     list [system::failures [parts dim_edge_settle_ms 14.0]] [system::failures [parts dim_edge_settle_ms 14.28]] \
         [system::failures [parts bright_edge_settle_ms 1.2]]
@@ -75,27 +67,27 @@ proc transistors {text} {
 }
 
 test ctrl-1 {the static wrapper keeps every kit cell in its place} {
-    set logic [system::ctrl_text $ctrl /root 0]
-    set static [system::ctrl_text $ctrl /root 1]
+    set logic [chip::ctrl_text $ctrl /root 0]
+    set static [chip::ctrl_text $ctrl /root 1]
     list [expr {[transistors $logic] eq [transistors $static]}] [llength [transistors $static]]
 } {1 84}
 
 test ctrl-2 {the static wrapper has no co-simulated logic and passes TRIM_IN} {
-    set static [system::ctrl_text $ctrl /root 1]
+    set static [chip::ctrl_text $ctrl /root 1]
     list [regexp -line {^alogic } $static] [regexp {d_cosim} $static] \
-        [regexp -line {^apass_trim2 d_trim_in2_b d_trim2 static_inverter$} $static] \
-        [regexp -line {^ahold_short d_short static_high$} $static]
+        [regexp -line {^apass_trim2 d_trim_in2_b d_trim2_b static_buffer$} $static] \
+        [regexp -line {^ahold_short_b d_short_b static_low$} $static]
 } {0 0 1 1}
 
-test ctrl-3 {the logic wrapper takes the digital clock and the root} {
-    set logic [system::ctrl_text $ctrl /root 0]
-    list [regexp {alogic \[ CLK d_rst_n_b} $logic] [regexp {%vd\(CLK} $logic] \
-        [regexp {/root/build/logic/ctrl_cosim.vvp} $logic]
-} {1 0 1}
+test ctrl-3 {the logic runs its own clock and takes the root} {
+    set logic [chip::ctrl_text $ctrl /root 0]
+    list [regexp {alogic \[ d_rst_n_b} $logic] [regexp {CLK} [lindex [split $logic \n] end-1]] \
+        [regexp {%vd\(CLK} $logic] [regexp {/root/build/logic/ctrl_cosim.vvp} $logic]
+} {1 0 0 1}
 
 test ctrl-4 {a wrapper without its logic instance is an error} -body {
     regsub {\nalogic [^\n]*} $ctrl {} broken
-    system::ctrl_text $broken /root 1
+    chip::ctrl_text $broken /root 1
 } -returnCodes error -match glob -result {*0 logic instances*}
 
 # Settling of B after the stored code is loaded

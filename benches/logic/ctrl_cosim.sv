@@ -3,7 +3,6 @@
 `timescale 1ns / 1ns
 
 module ctrl_cosim (
-  input  logic         clk,
   input  logic         rst_b,
   input  logic         cal_b,
   input  logic         stim_b,
@@ -13,27 +12,37 @@ module ctrl_cosim (
   input  logic         trim_load_b,
   input  logic [1:25]  edge_first_b,
   input  logic [26:50] edge_second_b,
-  output logic [0:3]   trim,
-  output logic [0:3]   trim_out,
+  output logic [0:3]   trim_b,
+  output logic [0:3]   trim_out_b,
   output logic         busy,
   output logic         cal_done,
   output logic         cal_fail,
   output logic         en,
   output logic         sign,
   output logic         unsign,
-  output logic         short_out,
+  output logic         short_b,
   output logic [0:4]   dac_code
 );
 
   // The d_cosim bridge carries at most 32 bits a port and sends each
   // vector leftmost bit first, so EDGE is split in two and every vector is
   // declared ascending to follow the subcircuit's pin order. Inputs arrive
-  // inverted by the kit inverters in front of the bridges.
+  // inverted by the kit inverters in front of the bridges. TRIM, TRIM_OUT
+  // and SHORT leave inverted, so that the bridge's initial zero is their
+  // reset level.
   logic [4:0]  code;
   logic [3:0]  trim_in;
   logic [50:1] edge_in;
   logic [3:0]  core_trim, core_trim_out;
   logic [4:0]  core_dac_code;
+  logic        core_short;
+
+  // Run the 20 kHz clock here. A clock from the analog side puts two
+  // analog time points in every cycle, most of a dim search's time points.
+  // Inputs still reach the logic at the analog step that moved them.
+  logic clk = 1'b0;
+
+  always #25000 clk = !clk;
 
   // Undo the input inverters
   always_comb begin
@@ -61,14 +70,15 @@ module ctrl_cosim (
     .en        (en),
     .sign      (sign),
     .unsign    (unsign),
-    .short_out (short_out),
+    .short_out (core_short),
     .dac_code  (core_dac_code)
   );
 
   // Map the vectors bit by bit
   always_comb begin
-    for (int k = 0; k <= 3; k++) trim[k] = core_trim[k];
-    for (int k = 0; k <= 3; k++) trim_out[k] = core_trim_out[k];
+    for (int k = 0; k <= 3; k++) trim_b[k] = !core_trim[k];
+    for (int k = 0; k <= 3; k++) trim_out_b[k] = !core_trim_out[k];
+    short_b = !core_short;
     for (int k = 0; k <= 4; k++) dac_code[k] = core_dac_code[k];
   end
 

@@ -6,9 +6,9 @@ module logic_bench;
 
   localparam int PERIOD = 50000;
   localparam int WAIT_BRIGHT = 40;
-  localparam int WAIT_DIM = 1000;
+  localparam int WAIT_DIM = 600;
   localparam int SETTLE_BRIGHT = 20;
-  localparam int SETTLE_DIM = 200;
+  localparam int SETTLE_DIM = 600;
   localparam int WATCH_LENGTH = 20;
   localparam int SEARCH_LIMIT = 20000;
   localparam bit BRIGHT = 1'b1;

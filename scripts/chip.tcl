@@ -1,0 +1,189 @@
+# Whole-IP deck and the logic's own trim search
+
+namespace eval chip {
+    # Longest search, in s: the initial wait, then a settle and a watch
+    # for each of the sixteen codes
+    variable search_stops {bright 0.040 dim 0.540}
+}
+
+# Logic wrapper with the project root filled in
+#
+# With static set, the co-simulated logic is replaced by gates that pass
+# TRIM_IN to TRIM and hold the stimulator idle; every transistor stays
+# where it is, so the seed draws the same sample.
+proc chip::ctrl_text {text root static} {
+    set text [string map [list {$ROOT} $root] $text]
+    if {!$static} {
+        return $text
+    }
+
+    # Cut the logic instance and its model
+    set count [regsub {\nalogic \[[^\n]*(\n\+[^\n]*)*} $text {} text]
+    if {$count != 1} {
+        error "ctrl netlist holds $count logic instances"
+    }
+    set count [regsub {\n\.model ctrl_logic [^\n]*} $text {} text]
+    if {$count != 1} {
+        error "ctrl netlist holds $count logic models"
+    }
+
+    # Pass TRIM_IN through and hold the stimulator idle
+    set gates {}
+    foreach bit {0 1 2 3} {
+        lappend gates "apass_trim$bit d_trim_in${bit}_b d_trim${bit}_b static_buffer" \
+            "apass_out$bit d_trim_in${bit}_b d_trim_out${bit}_b static_buffer"
+    }
+    foreach name {busy cal_done cal_fail en sign unsign dcode0 dcode1 dcode2 dcode3 dcode4 short_b} {
+        lappend gates "ahold_$name d_$name static_low"
+    }
+    lappend gates ".model static_buffer d_buffer" ".model static_low d_pulldown"
+    set count [regsub {\n\.ends ctrl} $text "\n[join $gates \n]\n.ends ctrl" text]
+    if {$count != 1} {
+        error "ctrl netlist has no end"
+    }
+    return $text
+}
+
+# Deck of the whole IP
+proc chip::deck {title header currents setting options} {
+    set root $rowbench::root
+    set lines [list "* $title" $header]
+
+    # A looser reltol halves the time points of a co-simulated search
+    if {[dict exists $options reltol]} {
+        lappend lines ".option reltol=[dict get $options reltol]"
+    }
+    lappend lines [dict get [rowbench::cells] text] \
+        [rowbench::slurp [file join $root spice row50.spice]]
+    set static [dict exists $options static]
+    lappend lines [ctrl_text [rowbench::slurp [file join $root spice ctrl.spice]] $root $static]
+    foreach name {stimulator akeril} {
+        lappend lines [rowbench::slurp [file join $root spice $name.spice]]
+    }
+
+    # Supplies and references
+    lappend lines "vsupply vpwr 0 {vdd}" "vsupplyh vpwrh 0 {vddh}" \
+        "iref vpwr iref_pix 10n" "istim 0 iref_stim 1u" \
+        "rrange range_src range 1k" \
+        "vrange range_src 0 [expr {[dict get $setting range] ? "{vdd}" : 0}]"
+
+    # Photodiodes: current source beside the junction capacitance
+    set pixel 0
+    set pds {}
+    set edges {}
+    foreach current $currents {
+        incr pixel
+        lappend lines "ipd$pixel pd$pixel 0 dc $current" "cpd$pixel pd$pixel 0 0.1p"
+        lappend pds pd$pixel
+        lappend edges edge$pixel
+        lappend lines "cedge$pixel edge$pixel 0 10f"
+    }
+
+    # Hold CLK low, which the co-simulated logic does not use, and drive
+    # reset and the other inputs through 1 kOhm
+    lappend lines "vclock clk 0 0" \
+        "vrst rst_src 0 [dict get $options reset]" \
+        "rrst rst_src rst_n 1k"
+    if {[dict exists $options extra_lines]} {
+        lappend lines {*}[dict get $options extra_lines]
+    }
+    foreach {name wave} [dict get $options inputs] {
+        lappend lines "v$name ${name}_src 0 $wave" "r$name ${name}_src $name 1k"
+    }
+
+    # Electrode and the top cell
+    lappend lines "velectrode e1 e1m 0" "relectrode e1m em 1k" "celectrode em e2 1u" \
+        "xtop vpwr 0 vpwrh iref_pix iref_stim range clk rst_n cal stim\
+            code0 code1 code2 code3 code4 trim_in0 trim_in1 trim_in2 trim_in3 trim_load\
+            tout0 tout1 tout2 tout3 busy cal_done cal_fail e1 e2 $pds $edges akeril"
+    if {[dict exists $options save] && [llength [dict get $options save]]} {
+        lappend lines ".save [join [dict get $options save]]"
+    }
+
+    # Solve with KLU where asked. rowbench::solve repeats the bar on the row
+    # alone with Sparse 1.3 where it fell back. The searches count an
+    # unsolved code as firing, and the logic's search starts from reset, so
+    # neither runs again. The bar patterns keep Sparse 1.3, which solved all
+    # six of them in the last schematic sign-off while KLU failed the bright
+    # one on the extracted row at tt, because a second run would double them.
+    set solver [expr {[dict exists $options klu] ? [list "option klu"] : {}}]
+    lappend lines ".control" "set num_threads=1" {*}$solver {*}[dict get $options control] \
+        ".endc" ".end"
+    return [join $lines \n]
+}
+
+# Idle levels of the inputs that a run does not use
+proc chip::idle_inputs {} {
+    set inputs {cal 0 stim 0 trim_load 0}
+    foreach name {code0 code1 code2 code3 code4 trim_in0 trim_in1 trim_in2 trim_in3} {
+        lappend inputs $name 0
+    }
+    return $inputs
+}
+
+# Control lines of a search, which stops at the longest search or once
+# the delayed CAL_DONE or CAL_FAIL crosses half the supply
+proc chip::search_control {range supply} {
+    variable search_stops
+    set tmax [dict get $rowbench::ranges $range tmax]
+    set stop [dict get $search_stops $range]
+    set half [expr {0.5 * $supply}]
+    return [list \
+        "stop when v(done_late) > $half" \
+        "stop when v(fail_late) > $half" \
+        "tran $tmax $stop 0 $tmax" \
+        "let last = length(time) - 1" \
+        "let search_end = time\[last\]" \
+        "echo \"search_s = \$&search_end\"" \
+        "let level0 = v(tout0)\[last\]" "let level1 = v(tout1)\[last\]" \
+        "let level2 = v(tout2)\[last\]" "let level3 = v(tout3)\[last\]" \
+        "echo \"trim_levels = \$&level0 \$&level1 \$&level2 \$&level3\"" \
+        "let done_level = v(cal_done)\[last\]" "let fail_level = v(cal_fail)\[last\]" \
+        "echo \"cal_done_v = \$&done_level\"" \
+        "echo \"cal_fail_v = \$&fail_level\""]
+}
+
+# Delay of CAL_DONE and CAL_FAIL by about three clock cycles, so that the
+# register is read after it has taken the stored code
+proc chip::search_delays {} {
+    list "rdone cal_done done_late 1meg" "cdone done_late 0 200p" \
+        "rfail cal_fail fail_late 1meg" "cfail fail_late 0 200p"
+}
+
+# Stored code and outcome of a search from its log
+#
+# A search that ends with CAL_FAIL, or with neither CAL_DONE nor CAL_FAIL,
+# has failed.
+proc chip::search_result {log supply} {
+    set levels [rowbench::printed_list $log trim_levels 4]
+    set done [expr {[rowbench::printed $log cal_done_v] > 0.5 * $supply}]
+    set fail [expr {[rowbench::printed $log cal_fail_v] > 0.5 * $supply}]
+    return [dict create code [rowbench::code $levels $supply] done $done cal_fail $fail \
+        failed [expr {$fail || !$done}] end [rowbench::printed $log search_s]]
+}
+
+# The logic's own search under uniform light, one run
+#
+# The search starts from the row's operating point in reset, with every
+# input idle, and CAL is pulsed once the logic has left reset.
+proc chip::logic_search {range header supply name} {
+    set setting [dict get $rowbench::ranges $range]
+    set view [dict get [rowbench::cells] view]
+    set control [list {*}[search_control $range $supply] \
+        {*}[rowbench::draw_lines $view xtop.xrow]]
+    set inputs [dict merge [idle_inputs] [list cal [rowbench::pulse 0.3e-3 0.5e-3]]]
+    set options [dict create inputs $inputs control $control reltol 3e-3 klu 1 \
+        reset "pwl(0 0 0.1m 0 0.10001m {vdd})" extra_lines [search_delays] \
+        save {v(done_late) v(fail_late) v(cal_done) v(cal_fail)
+            v(tout0) v(tout1) v(tout2) v(tout3)}]
+    set lit [dict get $setting lit]
+    set text [deck "logic trim search" $header [rowbench::currents uniform $lit $lit 50] \
+        $setting $options]
+    set log [rowbench::simulate $name $text]
+    if {[rowbench::fallbacks $log]} {
+        puts "$name: the operating point before reset came from the transient fallback"
+    }
+    set result [search_result $log $supply]
+    dict set result log $log
+    return $result
+}
