@@ -116,9 +116,9 @@ alogic [ d_rst_n_b d_cal_b d_stim_b d_range_b d_code0_b d_code1_b d_code2_b d_co
 * Drive the outputs through kit buffers
 *
 * TRIM, TRIM_OUT and SHORT leave the logic inverted and pass a kit inverter.
-* The co-simulation bridge holds every output at zero until the logic first runs, which is
-* after the operating point, so that point sees their reset levels (code 15,
-* SHORT on) and not code 0, where a row under uniform light rests near its trips.
+* The co-simulation bridge holds every output at zero until the logic first
+* runs, after the operating point, so that point sees their reset levels
+* (code 15, SHORT on) and not code 0, where a lit row rests near its trips.
 abridge_out [ d_trim0_b d_trim1_b d_trim2_b d_trim3_b d_trim_out0_b d_trim_out1_b d_trim_out2_b d_trim_out3_b d_busy
 + d_cal_done d_cal_fail d_en d_sign d_unsign d_short_b d_dcode0 d_dcode1 d_dcode2 d_dcode3 d_dcode4 ]
 + [ %vd(trim0_b VSS) %vd(trim1_b VSS) %vd(trim2_b VSS) %vd(trim3_b VSS) %vd(trim_out0_b VSS)
