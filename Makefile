@@ -49,5 +49,10 @@ pixel_window: netlists
 	tclsh scripts/window.tcl
 .PHONY: pixel_window
 
+# Release time of a dim pixel against its distance below the code, beside the settle
+pixel_release: netlists
+	tclsh scripts/release.tcl
+.PHONY: pixel_release
+
 clean:
 	rm -rf $(BUILD)

@@ -123,8 +123,8 @@ module akeril_ctrl #(
   //
   // A pixel that fired at the last code releases more slowly the nearer
   // its threshold lies below the new one. The dim settle of 30 ms lets one
-  // about a fifth of a code below release before the watch, so the stored
-  // code seldom hangs on the race (make pixel_release).
+  // 0.2 code below release before the watch (0.26 at the fast, hot corner),
+  // so the stored code seldom hangs on the race (make pixel_release).
   logic [COUNT_BITS-1:0] settle_last;
 
   assign settle_last = search_range ? COUNT_BITS'(SETTLE_BRIGHT - 1) : COUNT_BITS'(SETTLE_DIM - 1);

@@ -1,0 +1,8 @@
+module akeril_ctrl #(
+  parameter int SETTLE_BRIGHT = 20,
+  parameter int SETTLE_DIM = 100 * 2,
+  parameter int WATCH_LENGTH = 20
+) (
+  input logic clk
+);
+endmodule
