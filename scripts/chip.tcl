@@ -67,17 +67,9 @@ proc chip::deck {title header currents setting options} {
         "rrange range_src range 1k" \
         "vrange range_src 0 [expr {[dict get $setting range] ? "{vdd}" : 0}]"
 
-    # Photodiodes: current source beside the junction capacitance
-    set pixel 0
-    set pds {}
-    set edges {}
-    foreach current $currents {
-        incr pixel
-        lappend lines "ipd$pixel pd$pixel 0 dc $current" "cpd$pixel pd$pixel 0 0.1p"
-        lappend pds pd$pixel
-        lappend edges edge$pixel
-        lappend lines "cedge$pixel edge$pixel 0 10f"
-    }
+    # Photodiodes and EDGE loads
+    lassign [rowbench::photodiodes $currents] diodes pds edges
+    lappend lines {*}$diodes
 
     # Hold CLK low, which the co-simulated logic does not use, and drive
     # reset and the other inputs through 1 kOhm

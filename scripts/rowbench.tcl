@@ -517,6 +517,38 @@ proc rowbench::report_cpu {} {
     puts "cpu_s = [format %.1f $total]"
 }
 
+# Photodiodes of the row, each a current source beside the junction
+# capacitance, and a 10 fF load on each EDGE: lines, PD nodes and EDGE nodes
+proc rowbench::photodiodes {currents} {
+    set lines {}
+    set pds {}
+    set edges {}
+    set pixel 0
+    foreach current $currents {
+        incr pixel
+        lappend lines "ipd$pixel pd$pixel 0 dc $current" "cpd$pixel pd$pixel 0 0.1p" \
+            "cedge$pixel edge$pixel 0 10f"
+        lappend pds pd$pixel
+        lappend edges edge$pixel
+    }
+    if {$pixel != 50} {
+        error "$pixel photocurrents for a row of 50"
+    }
+    return [list $lines $pds $edges]
+}
+
+# TRIM lines at a code, each through 1 kOhm and a kit buffer
+proc rowbench::trim_sources {code} {
+    set lines {}
+    for {set bit 0} {$bit < 4} {incr bit} {
+        set level [expr {($code >> $bit) & 1 ? "{vdd}" : 0}]
+        lappend lines "vtrim$bit trim${bit}_src 0 dc $level" \
+            "rtrim$bit trim${bit}_src trim${bit}_in 1k" \
+            "xtrim$bit trim${bit}_in 0 0 vpwr vpwr trim$bit sky130_fd_sc_hd__buf_2"
+    }
+    return $lines
+}
+
 # Bench around row50 and vfgen, TRIM driven through kit buffers
 #
 # Every run of a bench holds the same transistors in the same order, so the
@@ -534,38 +566,18 @@ proc rowbench::deck {title header currents setting code control options} {
         "rrange range_src range 1k" \
         "vrange range_src 0 [expr {[dict get $setting range] ? "{vdd}" : 0}]"
 
-    # Photodiodes: current source beside the junction capacitance
-    set pixel 0
-    set pds {}
-    set edges {}
-    foreach current $currents {
-        incr pixel
-        lappend lines "ipd$pixel pd$pixel 0 dc $current" "cpd$pixel pd$pixel 0 0.1p"
-        lappend pds pd$pixel
-        lappend edges edge$pixel
-    }
-    if {$pixel != 50} {
-        error "$pixel photocurrents for a row of 50"
-    }
+    # Photodiodes and EDGE loads
+    lassign [photodiodes $currents] diodes pds edges
+    lappend lines {*}$diodes
 
-    # Bias, row and the EDGE loads
+    # Bias and row
     #
     # The bias generator and the row come first, as in the top cell, so
     # that the seed gives their devices the same draw in this deck and in
     # the whole IP's.
     lappend lines "xbias iref_pix range vf vg va vb vfl vbl vbh vpwr 0 vfgen" \
         "xrow $pds $edges trim0 trim1 trim2 trim3 vf vg va vb vfl vbl vbh vpwr 0 row50"
-    foreach edge $edges {
-        lappend lines "c$edge $edge 0 10f"
-    }
-
-    # TRIM lines through 1 kOhm and a kit buffer each
-    for {set bit 0} {$bit < 4} {incr bit} {
-        set level [expr {($code >> $bit) & 1 ? "{vdd}" : 0}]
-        lappend lines "vtrim$bit trim${bit}_src 0 dc $level" \
-            "rtrim$bit trim${bit}_src trim${bit}_in 1k" \
-            "xtrim$bit trim${bit}_in 0 0 vpwr vpwr trim$bit sky130_fd_sc_hd__buf_2"
-    }
+    lappend lines {*}[trim_sources $code]
 
     # Noise sources after the row, which they leave at zero in the
     # transient's operating point. Given a dc value, trrandom stays silent.

@@ -434,13 +434,7 @@ proc slice_step::deck {title header currents setting control options} {
         }
 
         # Drive TRIM through 1 kOhm and a kit buffer each
-        set code [dict get $options code]
-        for {set bit 0} {$bit < 4} {incr bit} {
-            set level [expr {($code >> $bit) & 1 ? "{vdd}" : 0}]
-            lappend lines "vtrim$bit trim${bit}_src 0 dc $level" \
-                "rtrim$bit trim${bit}_src trim${bit}_in 1k" \
-                "xtrim$bit trim${bit}_in 0 0 vpwr vpwr trim$bit sky130_fd_sc_hd__buf_2"
-        }
+        lappend lines {*}[rowbench::trim_sources [dict get $options code]]
     }
 
     if {[dict exists $options save]} {
