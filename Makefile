@@ -21,16 +21,18 @@ $(BUILD)/schematic/%.spice: xschem/%.sch
 
 -include mk/*.mk
 
-# Tcl unit tests, then the whole sign-off of both configurations
+# Tcl unit tests, then the whole sign-off of every configuration in signoff/
 JOBS ?= $(shell nproc)
+CONFIGURATIONS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 test: all
 	tclsh tests/all.tcl
 	$(MAKE) stim-short
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 	@status=0; \
-	  signoff run -j $(JOBS) signoff/akeril.toml || status=1; \
-	  signoff run -j $(JOBS) signoff/slice8.toml || status=1; \
+	  for config in $(CONFIGURATIONS); do \
+	    signoff run -j $(JOBS) $$config || status=1; \
+	  done; \
 	  exit $$status
 
 # Whole IP at the typical corner, with its edge maps and pulse figures

@@ -9,4 +9,4 @@ SYSTEM_DRAWS_JOBS = $(if $(filter command line environment,$(origin JOBS)),$(JOB
 # Run the whole-IP bench on two draws at every corner through signoff,
 # beside its runs without mismatch; the record is in doc/system_draws.rst
 system-draws: netlists layout extracted logic
-	signoff sim signoff/draws.toml system -j $(SYSTEM_DRAWS_JOBS) --out $(BUILD)/system_draws
+	signoff sim sweeps/draws.toml system -j $(SYSTEM_DRAWS_JOBS) --out $(BUILD)/system_draws

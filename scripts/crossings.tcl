@@ -19,8 +19,8 @@ namespace eval crossings {
         tt_1v98_10c {config signoff/akeril.toml corner tt at {vdd 1.98 temp 10}}
         tt_1v98_45c {config signoff/akeril.toml corner tt at {vdd 1.98 temp 45}}
         ff_1v62_45c {config signoff/akeril.toml corner ff_hot at {vdd 1.62}}
-        ss_low_rc   {config signoff/crossings.toml corner ss_low_rc at {}}
-        ff_high_rc  {config signoff/crossings.toml corner ff_high_rc at {}}
+        ss_low_rc   {config sweeps/crossings.toml corner ss_low_rc at {}}
+        ff_high_rc  {config sweeps/crossings.toml corner ff_high_rc at {}}
     }
     variable benches {row_bright row_dim}
 
@@ -530,7 +530,7 @@ proc crossings::page {configurations results selected provenance} {
         [wrap "Each combination is a corner of the configuration with its supply or\
         temperature moved by \`\`--at\`\`. The corners ss_low_rc and ff_high_rc, which\
         run the passives against the transistors, are defined in\
-        signoff/crossings.toml, because the locked limits hold only the three\
+        sweeps/crossings.toml, because the locked limits hold only the three\
         sign-off corners."] "" \
         [table {Combination Corner "--at" Process "VDD (V)" "Temperature (C)" "Res and cap"} $rows] "" \
         [wrap "VDDH stays at the value of the corner, because the row benches do not\

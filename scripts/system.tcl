@@ -9,21 +9,22 @@ namespace eval system {
 
     # Bars: RST_N rises at 0.1 ms and TRIM_LOAD is held from the start, so
     # the stored code replaces 15 five clock cycles later, at about 0.35 ms.
-    # Only B moves after that. Each window opens once B of pixels 20, 21, 29
-    # and 30 stays within 10 mV of its final level, as measured in one run
-    # of this bench at tt on the schematic, without mismatch and at code 1
-    # in both ranges: bright by 0.41 ms, dim by 9.8 ms for the edge pixels
-    # and by 13.9 ms for the second pixels, which creep up by about 2 mV/ms.
-    # Every run prints the same measure for its own corner. A second pixel
-    # a little below its threshold keeps sliding towards B's lower clamp for
-    # tens of milliseconds without changing its EDGE, so a run fails only
-    # when an EDGE still changes after its window opens.
+    # Only B moves after that. B of pixels 20, 21, 29 and 30 came within
+    # 10 mV of its final level by 0.36 to 0.66 ms in the bright range and by
+    # 11.6 to 14.4 ms in the dim range, where second pixels climb from the
+    # lower clamp of code 15, and EDGE last changed by 0.64 and 7.4 ms, in
+    # the runs of this bench at the three corners and on a draw at tt on the
+    # extracted row. Each window opens after that. Every run prints the same
+    # measures for its own corner, and a run fails when an EDGE still
+    # changes after its window opens. A second pixel a little below its
+    # threshold keeps sliding towards B's lower clamp for tens of
+    # milliseconds without changing its EDGE.
     # P within 1 mV of the row's own DC level (about 4% of its current) when
     # a window opens, so a bar that started off DC cannot pass as still
     variable still_mv 1.0
     variable reset_release 0.1e-3
     variable load_end 0.6e-3
-    variable windows {bright {from 1.0e-3 to 3.0e-3} dim {from 14.0e-3 to 16.0e-3}}
+    variable windows {bright {from 1.0e-3 to 3.0e-3} dim {from 16.0e-3 to 18.0e-3}}
 }
 
 # Count the parts of the run that failed

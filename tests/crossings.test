@@ -10,7 +10,7 @@ cd $crossings::root
 set cases [file join $here cases]
 set fixtures [file join $here fixtures]
 set akeril [crossings::configuration signoff/akeril.toml]
-set extra [crossings::configuration signoff/crossings.toml]
+set extra [crossings::configuration sweeps/crossings.toml]
 
 proc case {name} {
     crossings::slurp [file join $::cases $name]
@@ -156,7 +156,7 @@ test combinations-11 {an unknown combination is an error} -body {
 
 test combinations-12 {a corner that the configuration lacks is an error} -body {
     crossings::conditions $akeril ss_low_rc
-} -returnCodes error -result {ss_low_rc: signoff/crossings.toml has no corner ss_low_rc}
+} -returnCodes error -result {ss_low_rc: sweeps/crossings.toml has no corner ss_low_rc}
 
 # Map runs to signoff commands
 test command-1 {a typical end moves supply and temperature} {
@@ -169,11 +169,11 @@ test command-2 {the extremes start from their own sign-off corners} {
     }
 } {{--corner ss_cold --samples 0 --at vdd=1.98 --at temp=45} {--corner ff_hot --samples 0 --at vdd=1.62 --at temp=10} {--corner ff_hot --samples 0 --at vdd=1.62}}
 
-test command-3 {the passive corners come from signoff/crossings.toml as they stand} {
+test command-3 {the passive corners come from sweeps/crossings.toml as they stand} {
     lmap name {ss_low_rc ff_high_rc} {
         crossings::command $name/row_dim
     }
-} {{signoff sim signoff/crossings.toml row_dim -j 1 --corner ss_low_rc --samples 0 --out build/crossings/ss_low_rc/row_dim} {signoff sim signoff/crossings.toml row_dim -j 1 --corner ff_high_rc --samples 0 --out build/crossings/ff_high_rc/row_dim}}
+} {{signoff sim sweeps/crossings.toml row_dim -j 1 --corner ss_low_rc --samples 0 --out build/crossings/ss_low_rc/row_dim} {signoff sim sweeps/crossings.toml row_dim -j 1 --corner ff_high_rc --samples 0 --out build/crossings/ff_high_rc/row_dim}}
 
 test command-4 {every run has a folder of its own} {
     set folders [lmap key [crossings::select {}] {lindex [crossings::command $key] end}]
@@ -231,7 +231,7 @@ test rows-3 {both configurations hold the same rows} {
 # The time-out and crash cases are written after the messages that signoff
 # gave a stand-in bench that slept past its minutes or exited with 1.
 # crossings_stim_pulse_table.md is the spec/table.md of signoff sim
-# signoff/crossings.toml stim_pulse --corner ss_low_rc --samples 0
+# sweeps/crossings.toml stim_pulse --corner ss_low_rc --samples 0
 # --at vdd=1.98 --at temp=45.
 test outcome-1 {a line of figures is clean} {
     crossings::outcome row_dim $clean

@@ -51,7 +51,7 @@ test failures-6 {a missing part is an error} -body {
 } -returnCodes error -match glob -result {*anodic_nc*}
 
 test failures-10 {a bar whose EDGE still changes after its window opens fails} {
-    list [system::failures [parts dim_edge_settle_ms 14.0]] [system::failures [parts dim_edge_settle_ms 14.28]] \
+    list [system::failures [parts dim_edge_settle_ms 16.0]] [system::failures [parts dim_edge_settle_ms 16.28]] \
         [system::failures [parts bright_edge_settle_ms 1.2]]
 } {{} dim_late bright_late}
 
@@ -89,6 +89,36 @@ test ctrl-4 {a wrapper without its logic instance is an error} -body {
     regsub {\nalogic [^\n]*} $ctrl {} broken
     chip::ctrl_text $broken /root 1
 } -returnCodes error -match glob -result {*0 logic instances*}
+
+# The logic runs its own clock in co-simulation, so no analog bench
+# drives CLK into it. The top cell's wiring of CLK is checked here.
+proc logic_node {text pin} {
+    set ctrl [rowbench::slurp [file join $rowbench::root spice ctrl.spice]]
+    regsub -all {\n\+} $ctrl " " ctrl
+    regsub -all {\n\+} $text " " text
+    if {![regexp -line {^\.subckt ctrl (.*)$} $ctrl -> pins]} {
+        error "no ctrl subcircuit"
+    }
+    if {![regexp -line {^xctrl (.*)$} $text -> nodes]} {
+        error "no xctrl instance"
+    }
+    set place [lsearch -exact $pins $pin]
+    if {$place < 0 || [llength $nodes] != [llength $pins] + 1} {
+        error "xctrl has [llength $nodes] nodes for [llength $pins] pins and a name"
+    }
+    lindex $nodes $place
+}
+
+test clock-1 {the top cell's CLK pin reaches the logic's CLK pin} {
+    set text [rowbench::slurp [file join $rowbench::root spice akeril.spice]]
+    list [logic_node $text CLK] [logic_node $text RST_N]
+} {CLK RST_N}
+
+test clock-2 {a top cell with CLK and RST_N swapped is found} {
+    set text [rowbench::slurp [file join [file dirname [file normalize [info script]]] \
+        cases akeril_clk_miswired.spice]]
+    list [logic_node $text CLK] [logic_node $text RST_N]
+} {RST_N CLK}
 
 # Settling of B after the stored code is loaded
 set cases [file join [file dirname [file normalize [info script]]] cases]

@@ -139,15 +139,30 @@ The crossings of the supply and temperature ranges run outside CI:
 
     make crossings
 
-The row benches find the stored code the way the logic does, but on
-operating points: under uniform light at 37 C and 1.8 V on the corner's
-process and mismatch draw, they take an operating point at code 0, 1, 2 and
-so on until no pixel's starved inverter has switched, and store that code
-plus one. The scene then starts from its operating point at that code, at the
-corner's temperature and supply, with TRIM driven through kit buffers. At the
-typical corner they search again at 10 C and 45 C and print those codes
-beside the stored one. The logic's own search runs in the whole-IP bench,
-which compares its code with the operating-point search on the same row.
+Every row that is judged after trim runs at the code that the logic itself
+stores on that draw. Under uniform light at 37 C and 1.8 V, on the corner's
+process and mismatch draw, a row bench runs the logic's search co-simulated
+on the whole IP: reset, CAL, the initial wait, then a settle and a 1 ms
+watch at each code until a watch is quiet, and that code plus one is read
+from TRIM_OUT. The scene then starts from its operating point at that code,
+at the corner's temperature and supply, with TRIM driven through kit
+buffers. Each run also takes an operating point at code 0, 1, 2 and so on
+until no pixel's starved inverter has switched, and prints that code plus
+one as `op_code` beside `logic_code` and `trim_code`. At the typical corner
+the logic searches again at 10 C and 45 C and the bench prints those codes.
+The drawn slice's bench does the same in each range on the slice alone,
+with EDGE9 to EDGE50 of the logic held low.
+
+The whole-IP bench runs without mismatch in sign-off. This runs it on two
+draws at each corner as well, outside CI (doc/system_draws.rst):
+
+    make system-draws
+
+The release case prints how long a dim pixel takes to release against the
+distance of its threshold below the code under watch, beside the dim settle
+(doc/threshold_window.rst):
+
+    make pixel_release
 
 The slice and the bias generator are drawn in Magic (doc/layout.rst). This
 draws both and runs DRC, LVS and the extraction:
@@ -164,7 +179,8 @@ draws both and runs DRC, LVS and the extraction:
 | rtl/ | the controller `akeril_ctrl` |
 | benches/ | ngspice decks, the Icarus benches in benches/logic, review cases in benches/cases |
 | scripts/ | measurements and bench runners (Tcl) |
-| signoff/ | the configurations of the whole IP (models) and the drawn slice (analog), the locked limits and the pending list |
+| signoff/ | the configurations of the whole IP (models) and the drawn slice (analog), the locked limits and the pending list; `make test` signs off every configuration here |
+| sweeps/ | configurations of the sweeps outside sign-off: the passive corners of `make crossings` and the whole IP on draws of `make system-draws` |
 | tests/ | tcltest suites, test inputs in tests/cases, planted faults in tests/faults |
 | doc/ | design review, design failures, threshold window, layout |
 
