@@ -8,9 +8,9 @@ vddh vddh 0 {vddh}
 vss vss 0 0
 iref 0 iref_stim 1u
 
-* Hold CLK low, because the co-simulated logic runs its own 20 kHz clock,
-* and drive the logic through a few kilohms with real edges
-vclk clk 0 0
+* drive the logic through a few kilohms with real edges
+vclk clk_source 0 pulse(0 {vdd} 25u 5n 5n 24.995u 50u)
+rclk clk_source clk 2k
 vrst rst_source 0 pwl(0 0 110u 0 110.005u {vdd})
 rrst rst_source rst_n 2k
 vstim stim_source 0 pwl(0 0 210u 0 210.005u {vdd} 310u {vdd} 310.005u 0)

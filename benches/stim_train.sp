@@ -8,8 +8,21 @@ vddh vddh 0 {vddh}
 vss vss 0 0
 iref 0 iref_stim 1u
 
-* Hold CLK low, because the co-simulated logic runs its own 20 kHz clock
-vclk clk 0 0
+* Run the clock for 20 cycles around each pair only. CLK drives nothing but
+* the logic, which holds SHORT between pairs, and 20 kHz edges through the
+* idle 49 ms would set the time step of the whole run.
+vclk clk_source 0 pwl(0 0 25u 0 25.005u {vdd} 50u {vdd} 50.005u 0 75u 0 75.005u {vdd}
++ 100u {vdd} 100.005u 0 125u 0 125.005u {vdd} 150u {vdd} 150.005u 0 175u 0 175.005u {vdd}
++ 200u {vdd} 200.005u 0 225u 0 225.005u {vdd} 250u {vdd} 250.005u 0 275u 0 275.005u {vdd}
++ 300u {vdd} 300.005u 0 325u 0 325.005u {vdd} 350u {vdd} 350.005u 0 375u 0 375.005u {vdd}
++ 400u {vdd} 400.005u 0 425u 0 425.005u {vdd} 450u {vdd} 450.005u 0 475u 0 475.005u {vdd}
++ 500u {vdd} 500.005u 0 525u 0 525.005u {vdd} 550u {vdd} 550.005u 0 575u 0 575.005u {vdd}
++ 600u {vdd} 600.005u 0 625u 0 625.005u {vdd} 650u {vdd} 650.005u 0 675u 0 675.005u {vdd}
++ 700u {vdd} 700.005u 0 725u 0 725.005u {vdd} 750u {vdd} 750.005u 0 775u 0 775.005u {vdd}
++ 800u {vdd} 800.005u 0 825u 0 825.005u {vdd} 850u {vdd} 850.005u 0 875u 0 875.005u {vdd}
++ 900u {vdd} 900.005u 0 925u 0 925.005u {vdd} 950u {vdd} 950.005u 0 975u 0 975.005u {vdd}
++ 1000u {vdd} 1000.005u 0 50m 0) r=0
+rclk clk_source clk 2k
 
 * reset once, then one STIM every 50 ms
 vrst rst_source 0 pwl(0 0 110u 0 110.005u {vdd})

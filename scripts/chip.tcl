@@ -6,12 +6,18 @@ namespace eval chip {
     variable search_stops {bright 0.040 dim 0.540}
 }
 
-# Logic wrapper with the project root filled in
+# Logic wrapper with the project root filled in, on its own clock
 #
-# With static set, the co-simulated logic is replaced by gates that pass
+# The logic runs its own 20 kHz clock (+own_clock), and CLK only reaches
+# its input bridge. With static set, the co-simulated logic is replaced by gates that pass
 # TRIM_IN to TRIM and hold the stimulator idle; every transistor stays
 # where it is, so the seed draws the same sample.
 proc chip::ctrl_text {text root static} {
+    set count [regsub {sim_args=\["\$ROOT/build/logic/ctrl_cosim.vvp"\]} $text \
+        {sim_args=["$ROOT/build/logic/ctrl_cosim.vvp" "+own_clock"]} text]
+    if {$count != 1} {
+        error "ctrl netlist names the logic image $count times"
+    }
     set text [string map [list {$ROOT} $root] $text]
     if {!$static} {
         return $text

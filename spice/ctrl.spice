@@ -8,8 +8,7 @@
 + TRIM_OUT0 TRIM_OUT1 TRIM_OUT2 TRIM_OUT3 BUSY CAL_DONE CAL_FAIL EN SIGN UNSIGN SHORT DCODE0 DCODE1
 + DCODE2 DCODE3 DCODE4 VDD VSS
 
-* CLK stays unconnected in co-simulation, where the logic runs its own
-* 20 kHz clock. The mapped logic of the quiescent bench takes it.
+* Given +own_clock, the logic runs its own 20 kHz clock and CLK is unused
 
 * Invert each input with a kit cell
 xinv_rst_n RST_N VSS VSS VDD VDD rst_n_b sky130_fd_sc_hd__inv_1
@@ -77,8 +76,8 @@ xinv_edge48 EDGE48 VSS VSS VDD VDD edge48_b sky130_fd_sc_hd__inv_1
 xinv_edge49 EDGE49 VSS VSS VDD VDD edge49_b sky130_fd_sc_hd__inv_1
 xinv_edge50 EDGE50 VSS VSS VDD VDD edge50_b sky130_fd_sc_hd__inv_1
 
-* Sample the inverted inputs
-abridge_in [ %vd(rst_n_b VSS) %vd(cal_b VSS) %vd(stim_b VSS) %vd(range_b VSS)
+* Sample the clock and the inverted inputs
+abridge_in [ %vd(CLK VSS) %vd(rst_n_b VSS) %vd(cal_b VSS) %vd(stim_b VSS) %vd(range_b VSS)
 + %vd(code0_b VSS) %vd(code1_b VSS) %vd(code2_b VSS) %vd(code3_b VSS) %vd(code4_b VSS)
 + %vd(trim_in0_b VSS) %vd(trim_in1_b VSS) %vd(trim_in2_b VSS) %vd(trim_in3_b VSS)
 + %vd(trim_load_b VSS) %vd(edge1_b VSS) %vd(edge2_b VSS) %vd(edge3_b VSS) %vd(edge4_b VSS)
@@ -92,7 +91,7 @@ abridge_in [ %vd(rst_n_b VSS) %vd(cal_b VSS) %vd(stim_b VSS) %vd(range_b VSS)
 + %vd(edge40_b VSS) %vd(edge41_b VSS) %vd(edge42_b VSS) %vd(edge43_b VSS) %vd(edge44_b VSS)
 + %vd(edge45_b VSS) %vd(edge46_b VSS) %vd(edge47_b VSS) %vd(edge48_b VSS) %vd(edge49_b VSS)
 + %vd(edge50_b VSS) ]
-+ [ d_rst_n_b d_cal_b d_stim_b d_range_b d_code0_b d_code1_b d_code2_b d_code3_b d_code4_b
++ [ d_clk d_rst_n_b d_cal_b d_stim_b d_range_b d_code0_b d_code1_b d_code2_b d_code3_b d_code4_b
 + d_trim_in0_b d_trim_in1_b d_trim_in2_b d_trim_in3_b d_trim_load_b d_edge1_b d_edge2_b d_edge3_b
 + d_edge4_b d_edge5_b d_edge6_b d_edge7_b d_edge8_b d_edge9_b d_edge10_b d_edge11_b d_edge12_b
 + d_edge13_b d_edge14_b d_edge15_b d_edge16_b d_edge17_b d_edge18_b d_edge19_b d_edge20_b d_edge21_b
@@ -102,7 +101,7 @@ abridge_in [ %vd(rst_n_b VSS) %vd(cal_b VSS) %vd(stim_b VSS) %vd(range_b VSS)
 + d_edge49_b d_edge50_b ] ctrl_in_bridge
 
 * Run akeril_ctrl in Icarus
-alogic [ d_rst_n_b d_cal_b d_stim_b d_range_b d_code0_b d_code1_b d_code2_b d_code3_b
+alogic [ d_clk d_rst_n_b d_cal_b d_stim_b d_range_b d_code0_b d_code1_b d_code2_b d_code3_b
 + d_code4_b d_trim_in0_b d_trim_in1_b d_trim_in2_b d_trim_in3_b d_trim_load_b d_edge1_b d_edge2_b
 + d_edge3_b d_edge4_b d_edge5_b d_edge6_b d_edge7_b d_edge8_b d_edge9_b d_edge10_b d_edge11_b
 + d_edge12_b d_edge13_b d_edge14_b d_edge15_b d_edge16_b d_edge17_b d_edge18_b d_edge19_b d_edge20_b

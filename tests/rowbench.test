@@ -505,7 +505,7 @@ proc logic_runs {temp log} {
     }
     list [dict get $result code] [dict get $result done] [dict get $result failed] \
         [regexp -line {^\.temp 45$} $::deck] [regexp -line {^\.param vdd=1.8$} $::deck] \
-        [regexp {alogic \[ d_rst_n_b } $::deck]
+        [regexp {"\+own_clock"} $::deck]
 }
 
 proc logic_log {levels done fail} {

@@ -81,9 +81,14 @@ test ctrl-2 {the static wrapper has no co-simulated logic and passes TRIM_IN} {
 
 test ctrl-3 {the logic runs its own clock and takes the root} {
     set logic [chip::ctrl_text $ctrl /root 0]
-    list [regexp {alogic \[ d_rst_n_b} $logic] [regexp {CLK} [lindex [split $logic \n] end-1]] \
-        [regexp {%vd\(CLK} $logic] [regexp {/root/build/logic/ctrl_cosim.vvp} $logic]
-} {1 0 0 1}
+    list [regexp {alogic \[ d_clk d_rst_n_b} $logic] \
+        [regexp {sim_args=\["/root/build/logic/ctrl_cosim.vvp" "\+own_clock"\]} $logic]
+} {1 1}
+
+test ctrl-5 {a wrapper that names no logic image is an error} -body {
+    regsub {sim_args=\[[^]]*\]} $ctrl {sim_args=[]} broken
+    chip::ctrl_text $broken /root 0
+} -returnCodes error -match glob -result {*names the logic image 0 times*}
 
 test ctrl-4 {a wrapper without its logic instance is an error} -body {
     regsub {\nalogic [^\n]*} $ctrl {} broken

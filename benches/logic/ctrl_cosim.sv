@@ -3,6 +3,7 @@
 `timescale 1ns / 1ns
 
 module ctrl_cosim (
+  input  logic         clk_in,
   input  logic         rst_b,
   input  logic         cal_b,
   input  logic         stim_b,
@@ -37,12 +38,19 @@ module ctrl_cosim (
   logic [4:0]  core_dac_code;
   logic        core_short;
 
-  // Run the 20 kHz clock here. A clock from the analog side puts two
-  // analog time points in every cycle, most of a dim search's time points.
-  // Inputs still reach the logic at the analog step that moved them.
-  logic clk = 1'b0;
+  // Run a 20 kHz clock here in place of CLK when +own_clock is given. A
+  // clock from the analog side puts two analog time points in every cycle,
+  // most of those of a dim search. Inputs still reach the logic at the
+  // analog step that moved them.
+  logic own_clock = 1'b0;
+  logic own;
+  logic clk;
 
-  always #25000 clk = !clk;
+  initial own = $test$plusargs("own_clock");
+
+  always #25000 own_clock = !own_clock;
+
+  assign clk = own ? own_clock : clk_in;
 
   // Undo the input inverters
   always_comb begin
