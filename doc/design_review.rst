@@ -250,3 +250,45 @@ units; every pixel device of pixels 1 to 48 maps to exactly one merged
 device of the right width; the merged and unmerged bias generators agree to
 six digits at tt in both ranges; and ngspice multiplies a device's drain
 current by m.
+
+Review of the drawn row
+-----------------------
+
+The drawn slice and bias generator back in the row, the steered trim units,
+the raised lower clamp of B and the row benches on the merged extracted row
+were reviewed by a reviewer who had no part in them. It read the netlists,
+benches, configurations and failure notes, ran the project's CI on a fresh
+clone, solved one pixel with its bias generator at tt, and ran the row and
+the whole-IP bench on scenes and mismatch draws that the project does not
+hold. D1 to D5 are repaired with the redrawn slice and are open until then.
+
+======  ==========================================================  ========  =================================================  ==========================================
+Case    Failing case                                                Severity  Fix                                                Test or run that covers it
+======  ==========================================================  ========  =================================================  ==========================================
+D1      quiescent_power rose from 7.52 to 12.77 uW with the         medium    Open: power by supply, pin and block at the three  quiescent bench figures, to come.
+        narrower VBL replica, and about 6.6 uW of the whole-IP                corners, the rise traced to its devices.
+        figure belongs to no measured block.
+D2      The schematic's comments beside Mi1 and Mi2 are malformed   low       Open: one text object a comment.                   reading the schematic in xschem.
+        text objects.
+D3      Each TRIM line is a metal3 track that reaches only gates,   high      Open: an antenna diode on each TRIM line, and      the project's antenna check, to come.
+        a sidewall ratio of 651 to 976 against the kit's 400.                 Magic's antenna check on every drawn cell.
+D4      The mirror array has dummies at the ends of each row but    medium    Open: a dummy row above and below the array.       LVS and slice_edge on the redrawn slice.
+        none above or below, so its outer rows face the tap ring.
+D5      TRIM0-TRIM3 couple to N2, B to EDGE and O1, and TRIM3 runs  medium    Open: VSS shields, N2 away from the TRIM bus, and  the recovery case, to come.
+        beside VB, so a TRIM step kicks B and VB.                             a case of B and VB after a TRIM step.
+D6      A held-out tt draw: the logic's dim search stores code 3    high      Every row judged after trim runs the logic's own   row_bright, row_dim and row_noise print
+        where the operating-point search stores 2, because a                  search, co-simulated on the whole IP with the      logic_code, op_code and trim_code, and
+        pixel just below code 1 releases 10.5 ms after the raise,             row's draw, and its scene at that code; the        slice_step the same per range;
+        within the watch. Every dim row is judged at the                      operating-point code is printed beside. The dim    ``make pixel_release``; the window from
+        operating-point code, and at code 3 the dim edge keeps                settle is 30 ms (600 cycles), so a pixel 0.20      the highest storable code in
+        0.30 code at ff_hot.                                                  code below the watched code releases before the    doc/threshold_window.rst; logic_bench.
+                                                                              watch (0.26 at ff_hot), with the dim wait cut to
+                                                                              600 cycles so a row still spends 60 ms at code 0.
+D7      The whole-IP bench's bar levels come from a row deck that   high      Every row deck places the bias generator and the   ``make system-draws`` (doc/system_draws.rst);
+        draws another sample than the top cell, so bars on a draw             row first, as the top cell does, and the bench     the function rows at the three corners.
+        fail bright_not_still and dim_not_still; the bright                   checks the draw of the levels deck. TRIM, TRIM_OUT
+        search's operating point fails every stepping method on               and SHORT leave the logic inverted, so the
+        two of five held-out draws.                                           operating point sees their reset levels and not
+                                                                              code 0, where a lit row rests near its trips.
+======  ==========================================================  ========  =================================================  ==========================================
+

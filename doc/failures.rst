@@ -414,3 +414,90 @@ supply current with either replica at its operating point (103.1 nA at
 code 2 and 102.9 nA against 102.6 nA at code 15, schematic), so the
 difference lies elsewhere in the whole-IP run. It has not been traced.
 
+Stored code parted from the operating-point search
+--------------------------------------------------
+
+The row benches found the stored code by an operating point at each code,
+which reads a pixel just below its threshold as quiet. The logic reads the
+same pixel through its watch, which opens one settle after the raise. A
+pixel that fired at the last code must then have released, and its release
+slows without bound as its threshold approaches the code under watch
+(``make pixel_release``, doc/threshold_window.rst). With the dim settle of
+200 cycles (10 ms) a pixel up to 0.66 code below the watched code (0.60 at
+ss_cold, 0.80 at ff_hot) was still firing in the watch, so the logic stored one code more than
+the rows were judged at on a large share of draws (the review of the drawn
+row, D6), and at code 3 the dim edge keeps only 0.30 code at ff_hot
+without mismatch.
+
+Fix: every row that is judged after trim runs the logic's own search,
+co-simulated on the whole IP with the row's draw, and its scene at the code
+that the logic stores. The operating-point search still runs and prints
+op_code beside logic_code and trim_code. The dim settle is 600 cycles
+(30 ms), so a pixel 0.20 code below the watched code releases before the
+watch (0.17 at ss_cold, 0.26 at ff_hot, ``make pixel_release``, schematic). The dim wait is 600 cycles too, so a dim row still
+spends 60 ms at code 0 before its first watch. On the first runs, row_dim
+at tt stored code 2 with both searches on both draws, at 37 C and at 10 C
+and 45 C (``signoff sim signoff/akeril.toml row_dim --corner tt --samples
+2``, extracted row), where the 10 ms settle had stored 3 at 10 C on both.
+The 8-pixel slice's dim search at ff_hot stored one code less than the
+operating-point search on one draw (``signoff sim signoff/slice8.toml
+slice_step --corner ff_hot --samples 2``, extracted slice): a pixel just
+over its threshold at code 0 had not tripped in the 60 ms at code 0. The
+step was still correct at that code.
+
+Co-simulated search from code 0
+-------------------------------
+
+The co-simulation bridge holds every output of the logic at zero until the
+logic first runs, which is after the operating point. TRIM therefore sat at
+code 0 while ngspice looked for the row's operating point, where a
+uniformly lit row rests with many B nodes near their trips, and not at the
+code 15 that reset gives. On a held-out bright draw the search's operating
+point failed every stepping method (the review of the drawn row, D7), and
+the bright operating-point search left code 0 unsolved on one of two draws
+at tt (row_bright, extracted row).
+
+Fix: TRIM, TRIM_OUT and SHORT leave the logic inverted and pass a kit
+inverter, so the operating point sees code 15 and SHORT on, as in reset.
+The search's operating point then takes true gmin stepping alone, 1,917
+iterations and 33 s at tt on a dim draw (ngspice's ``rusage``, extracted
+row).
+
+Bar levels from another draw
+----------------------------
+
+The whole-IP bench takes the bar's P levels from an operating point of the
+row alone, as nodesets and as the levels that the bar must show when its
+window opens. That deck placed the TRIM buffers ahead of the row, and the
+seed gives draws in instance order, so on a mismatch draw the row alone and
+the top cell drew different samples for the same devices. P then missed
+its levels by 1.25 mV on a held-out draw although both edge maps were right
+(the review of the drawn row, D7).
+
+Fix: every row deck places the bias generator and the row first, as the top
+cell does, and the row alone prints its draw beside the other runs of the
+bench, which fails if any two differ.
+
+Row runs with the logic's search
+--------------------------------
+
+A co-simulated search costs more than an operating-point search, mostly in
+time points of the whole extracted row at about 0.12 CPU s each. The clock
+of the logic came from a digital source in ngspice, which puts two analog
+time points in every 50 us cycle whatever the row does. In the searches
+and the whole-IP bench the co-simulated logic now runs its own 20 kHz
+clock in Icarus (``+own_clock``), and the analog side sees the logic only
+when an output changes. A dim search on a tt draw took 250 CPU s against
+300 s with the outside clock and the same stored code and end time. The
+stimulator benches keep their clock from the analog side. With the logic's
+own clock, stim_train's 1 ms steps between pairs let the logic run ahead
+of steps that ngspice then rejected, and the Icarus bridge reported 24 time
+reversals, which void a deck bench (``signoff sim signoff/akeril.toml
+stim_train --corner tt``). With the 30 ms settle a dim search takes 260 to 290 CPU s and a
+bright one 300 to 320 CPU s, most of it in the time points around the
+pixels that switch at code 0 and 1. A row_dim run at tt, with its searches
+at 37, 10 and 45 C, takes about 16.5 CPU minutes, and a run at ff_hot 7.5
+to 8 (``signoff sim signoff/akeril.toml row_dim --corner tt --samples 2``,
+the same for row_bright and row_dim at ff_hot with three draws, extracted
+row).
+

@@ -135,11 +135,13 @@ loads (Cw1 to Cw8, S at 26 fF and DUMP at 7 fF), so the schematic runs see
 the drawn nodes. The TRIM0_N to TRIM3_N nets carry 7.3 fF or less and have
 no estimate, because they only drive gates.
 
-The bench slice_step trims each range by operating points and runs a 2 ms
-step (pixels 1-4 lit) on the extracted slice and bias generator. In the
-whole run above, on the slice with its trim steering, it gave wrong_px = 0
+The bench slice_step trims each range with the co-simulated logic on the
+slice, prints the operating-point search's code beside the logic's, and
+runs a 2 ms step (pixels 1-4 lit) at the logic's code on the extracted
+slice and bias generator. Before the slice was judged at the logic's code,
+the whole run above, on the slice with its trim steering, gave wrong_px = 0
 at tt, ss_cold and ff_hot on three draws each, with stored codes of 2
-(bright) and 1 or 2 (dim).
+(bright) and 1 or 2 (dim) from operating points.
 
 The slice in the row
 --------------------

@@ -150,12 +150,17 @@ lies below c_max + d + 2, and the lowest is c_max + 1 or more. A pixel just
 above code 0 that has not tripped from below in the 60 ms that a dim search
 spends at code 0 can also be read as quiet there, which lowers the stored
 code by one below the operating-point search's. The 8-pixel slice showed
-this once at ff_hot (doc/failures.rst).
+this once at ff_hot (doc/failures.rst). In a run of the review of this
+change (schematic, ff_hot, no mismatch, B starting at the lower clamp of
+code 15), a pixel 0.05, 0.1, 0.2 and 0.3 code above code 0 tripped 37.0,
+26.7, 17.7 and 13.5 ms after the code fell to 0, so the lowest storable
+code lies at most 0.05 code below c_max + 1.
 
 The edge pixel must fire at the highest storable code and the third lit
 pixel must stay quiet at the lowest. Without mismatch every pixel of the
 uniform row sits at the centre code, so the margins are the edge's code
-less the centre, 2 and d, and 1 less the third's code over the centre. The
+less the centre, 2 and d, and 1 less the third's code over the centre,
+less up to 0.05 for the dim trip at code 0. The
 table takes the codes from the window table above and d at the 30 ms dim
 settle from the release case. The bright settle of 1 ms was not run in the
 case. B's currents are 2,500 times larger there, so its releases take
