@@ -292,3 +292,46 @@ D7      The whole-IP bench's bar levels come from a row deck that   high      Ev
                                                                               code 0, where a lit row rests near its trips.
 ======  ==========================================================  ========  =================================================  ==========================================
 
+Review of the search at the logic's code
+----------------------------------------
+
+The change that judges every row at the logic's own code, the dim settle
+of 30 ms, the co-simulated logic on its own clock and its inverted outputs
+were reviewed against the specification and the plan by a reviewer who had
+no part in them. It read the diff and ran its own decks at tt, ss_cold and
+ff_hot (the whole-IP bench at ss_cold, row_noise at tt, the trip from below
+at code 0 at ff_hot and the logic alone with CLK held low). It did not run
+the held-out draws of the review of the drawn row, rows at ss_cold,
+slice_step or the bright settle, and found no failing row.
+
+======  ==========================================================  ========  =================================================  ==========================================
+Case    Failing case                                                Severity  Fix                                                Test or run that covers it
+======  ==========================================================  ========  =================================================  ==========================================
+E1      CPU nearly doubles: row_bright at tt from 7-8 to about 19   medium    None in the benches: every row run prints both     CPU per bench in the README from the
+        CPU minutes a run, row_dim at tt from 6-7 to about 16, and            codes and keeps its 10 C and 45 C searches, as     fresh-clone run; cpu_time in
+        the sign-off from about 190 to about 330 CPU minutes. The             the rows ask. The figures and the two-core         signoff/pending.
+        README and the cpu_time row kept the old figures.                     projection are recorded.
+E2      sweeps configurations lay in signoff/, whose every          medium    Both moved to sweeps/, make test now signs off     ``make -n test``; doc/system_draws.rst
+        configuration CI must sign off, and doc/system_draws.rst              every configuration in signoff/, and the draws     from ``make system-draws``.
+        did not exist.                                                        record is written from its run.
+E3      A logic-only deck with CLK held low still completes a       low       The logic runs its own clock only when given       tests/system.test clock-1 and clock-2 (a
+        search, so a miswired CLK passes every analog bench; the              +own_clock (searches and the whole-IP bench); the  top cell with CLK and RST_N swapped);
+        stimulator decks' clocks reached nothing.                             stimulator benches clock it from the analog side   stim_pulse and stim_train.
+                                                                              again; a tcltest checks the top cell's CLK wiring.
+E4      Whole-IP bench at ss_cold: B settles at 14.35 ms against    low       The dim window opens at 16 ms, more than twice     system at the three corners;
+        the dim window's 14.0 ms opening, measured when the                   the last EDGE change (7.4 ms); the comment says    ``make system-draws``.
+        operating point still had TRIM at 0.                                  that B's settle time moves with the window's end,
+                                                                              because a second pixel creeps towards its clamp.
+E5      The plan still gives a 10 ms dim settle and 180 CPU         low       The window note gives the trip race at code 0      doc/threshold_window.rst; the plan is not
+        minutes, and the third lit pixel's margin ignored the                 from the review's run (under 0.05 code). The plan  a project file.
+        trip race at code 0.                                                  lies outside the project and is not changed here.
+======  ==========================================================  ========  =================================================  ==========================================
+
+The reviewer found sound: the operating point at code 15 with SHORT on;
+the logic's own clock, which added no analog time points in 50 ms at rest;
+a dim search of 600 and 600 cycles at code 0 and a 20-cycle watch, ending
+at 61.4 ms for code 1; the trip from below at ff_hot, 37.0 ms for a pixel
+0.05 code above code 0; the worst-case search lengths against the stop
+times (526 and 34 ms); the same-draw check; and the limits files against
+the locked copies.
+

@@ -9,16 +9,14 @@ namespace eval system {
 
     # Bars: RST_N rises at 0.1 ms and TRIM_LOAD is held from the start, so
     # the stored code replaces 15 five clock cycles later, at about 0.35 ms.
-    # Only B moves after that. B of pixels 20, 21, 29 and 30 came within
-    # 10 mV of its final level by 0.36 to 0.66 ms in the bright range and by
-    # 11.6 to 14.4 ms in the dim range, where second pixels climb from the
-    # lower clamp of code 15, and EDGE last changed by 0.64 and 7.4 ms, in
-    # the runs of this bench at the three corners and on a draw at tt on the
-    # extracted row. Each window opens after that. Every run prints the same
-    # measures for its own corner, and a run fails when an EDGE still
-    # changes after its window opens. A second pixel a little below its
-    # threshold keeps sliding towards B's lower clamp for tens of
-    # milliseconds without changing its EDGE.
+    # Only B moves after that. EDGE last changed by 0.47 to 0.64 ms (bright)
+    # and 6.3 to 7.4 ms (dim) in the runs of this bench at the three corners
+    # on the extracted row, and a run fails when an EDGE still changes after
+    # its window opens. B of a second pixel a little below its threshold
+    # keeps creeping towards its clamp by about 2 mV/ms without changing its
+    # EDGE, so the time after which B stays within 10 mV of its level at the
+    # window's end, printed for every run, moves with that end: 14.4 ms at
+    # ss_cold with the dim window ending at 16 ms, 16.3 ms with it at 18 ms.
     # P within 1 mV of the row's own DC level (about 4% of its current) when
     # a window opens, so a bar that started off DC cannot pass as still
     variable still_mv 1.0

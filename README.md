@@ -26,73 +26,87 @@ search under uniform light and stored per range.
 ## Results
 
 The figures below come from one run of `.ci/run` on a fresh clone of commit
-8352db5 (2026-12-21), which builds everything and runs `signoff run -j 8` on
+8923165 (2026-12-21), which builds everything and runs `signoff run -j 8` on
 both configurations. Rows of `signoff/akeril.toml` run with six drawn
 slices (pixels 1 to 48) and the drawn bias generator, extracted with their
 wiring capacitance, and with pixels 49 and 50, the stimulator and the logic
 from their schematics. signoff prints "met on the schematic" for them,
 because those cells have no layout. The row slice_edge of
 `signoff/slice8.toml` runs on the extracted slice and bias generator alone.
-Design-review cases name their own make target. Rows still open are listed
-with their best figure in `signoff/pending`, which CI prints.
+Every row that is judged after trim runs at the code that the logic's own
+search stores on that draw. Design-review cases name their own make target.
+Rows still open are listed with their best figure in `signoff/pending`,
+which CI prints.
 
 | Row | Limit | Result | Status |
 |---|---|---|---|
-| function_typical, function_corners | 0 failed parts | 0 at tt, ss_cold and ff_hot: both ranges trimmed (code 1), the logic's code equal to the operating-point search's, no false pixel, no EDGE change after a window opens | met |
-| bright_boundary, bright_false | 1 px, 0 px, 3 draws a corner | 0 px and no false pixel in all 9 runs, stored code 2 in each | met |
-| dim_boundary, dim_false | 1 px, 0 px, 3 draws a corner | 0 px and no false pixel in all 9 runs, stored code 2 in each | met |
-| noise_false, noise_missed | 2 px, 0, tt, 2 draws | 0 and 0 | met |
+| function_typical, function_corners | 0 failed parts | 0 at tt, ss_cold and ff_hot: both ranges trimmed by the logic (code 1), no false pixel, no EDGE change after a window opens | met |
+| bright_boundary, bright_false | 1 px, 0 px, 3 draws a corner | 0 px and no false pixel in all 9 runs, logic and operating-point searches both at code 2 in each | met |
+| dim_boundary, dim_false | 1 px, 0 px, 3 draws a corner | 0 px and no false pixel in all 9 runs, both searches at code 2 in each | met |
+| noise_false, noise_missed | 2 px, 0, tt, 2 draws | 0 and 0, both searches at code 2 | met |
 | noise rows at every corner (stretch) | 2 px, 0 | 0 and 0 in all 6 runs | met |
 | anodic, cathodic | 1.71 to 1.89 mA | 1.778 to 1.834 mA over both phases and three corners | met |
 | charge_imbalance | 1% | 0.243% at most | met |
 | dac_dnl, dac_inl | 0.5 LSB, 1 LSB, 30 draws | DNL at most 0.133 LSB, INL at most 0.140 LSB | met |
-| quiescent_power | 20 uW at tt | 12.77 uW (7.52 uW on the same extracted row before the raised clamp of B, 5.16 uW on the schematic row; see doc/failures.rst) | met |
+| quiescent_power | 20 uW at tt | 7.55 uW (12.77 uW with the controller's earlier dim timing; see doc/failures.rst) | met |
 | logic_bench, logic_reset | 0, 0 | 0 failed checks, 0 unknown outputs | met |
-| slice_edge (drawn slice) | 0 px, 3 draws a corner | 0 in all 9 runs, extracted slice with its trim steering and extracted bias generator; SIGNOFF PASS for signoff/slice8.toml | met |
-| electrode_residual (stretch) | 50 mV at 45 C | below 1e-11 mV | met |
+| slice_edge (drawn slice) | 0 px, 3 draws a corner | 0 in all 9 runs at the logic's code, extracted slice and bias generator; SIGNOFF PASS for signoff/slice8.toml | met |
+| electrode_residual (stretch) | 50 mV at 45 C | below 1e-13 mV | met |
 | model_profile, logic flow rows | | not built | open |
+
+The logic stored the same code as the operating-point search in all 24 row
+runs. At tt its searches at 10 C and 45 C stored code 2 as well, on all six
+draws of row_bright and row_dim. On the drawn slice, in the dim range, the
+two searches stored 1 and 1 on two draws and 2 and 2 on six, and on one
+draw at ff_hot the logic stored 1 where the operating points gave 2,
+because a pixel just above code 0 had not tripped within the 60 ms that a
+dim search holds code 0. Its step was still correct. The dim settle is
+30 ms, so a dim pixel 0.20 code below the watched code (0.26 at ff_hot)
+releases before the watch (`make pixel_release`, schematic,
+doc/threshold_window.rst). `make system-draws` runs the whole-IP bench on
+two draws at each corner outside CI (doc/system_draws.rst).
 
 The pixel steers each trim unit between N2 and a dump node, so that an off
 unit's switch cannot leak into the mirror side of B (doc/failures.rst). The
 threshold window of the bar without mismatch, from `make pixel_window`
-(schematic), is in doc/threshold_window.rst. Lambda there is 1.09 (bright)
-and 1.20 (dim) at tt. `make crossings` runs the row benches at the other ends
-of the supply and temperature ranges and with the passives against the
+(schematic), is in doc/threshold_window.rst, with the margins from the
+codes that the search can store. Lambda there is 1.09 (bright) and 1.20
+(dim) at tt. `make crossings` runs the row benches at the other ends of the
+supply and temperature ranges and with the passives against the
 transistors, without mismatch, and records the result in doc/crossings.rst.
-On commit 8352db5, with the extracted row, all 18 runs met their rows.
+On commit 8352db5, with the extracted row and the operating-point search,
+all 18 runs met their rows. They have not been run again with the logic's
+search.
 
 | Design-review case | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | pixel_mirror, worst Mn2 gain error 0.25 pA to 12.5 nA, codes 15 and 0 | 1.24% | 0.35% | 4.91% (at 0.25 pA, code 0) |
 | pixel_trip, second lit dim pixel one code from its threshold: trip / release | 7.2 / 7.4 ms | 9.6 / 6.6 ms | 7.5 / 4.8 ms |
+| pixel_release, distance below the watched code that releases within the 30 ms settle | 0.197 code | 0.166 code | 0.264 code |
 | pixel_leak, Mp1 against the 0.5 pA bench current | -0.64% | -0.23% | -1.33% |
 | pixel_ratio, centre of a uniform row, bright / dim | 1.0017 / 1.0020 | 1.0027 / 1.0032 | 1.0037 / 1.0019 |
 | trim_leak, off trim units against I_smt of a lit dim pixel | 0.0005% | below 1e-8 % | 0.047% |
 | stim-short, electrode voltage 5 ms into SHORT | 2.51 mV | 2.51 mV | 2.48 mV |
 
 The cases come from `make pixel_mirror pixel_trip pixel_leak pixel_ratio
-trim_leak` on the schematic (2026-12-21), with the trim steering and the
-narrower VBL replica that raises B's lower clamp (doc/failures.rst), and
-stim-short from the fresh-clone run. pixel_mirror stays listed
-(case_pixel_mirror).
+trim_leak pixel_release` on the schematic (2026-12-21), and stim-short from
+the fresh-clone run. pixel_mirror stays listed (case_pixel_mirror).
 
-The sign-off of `signoff/akeril.toml` took 30 minutes of wall time on
-8 cores in that run, and the whole of `.ci/run` 36 minutes, against an
-aim of 30 (listed as cpu_time). A second fresh-clone run on commit 0d62cf1, which adds only documents
-and the pending list to 8352db5, took 45 minutes, with every
-bench 5 to 15% slower. The CPU minutes of one run of each long bench
-were:
+The whole of `.ci/run` took 62 minutes of wall time on 8 cores in that
+run, 47 of them in the sign-off of `signoff/akeril.toml` and 11 in that of
+`signoff/slice8.toml`, against an aim of 30 (listed as cpu_time). The row
+benches now run the logic's co-simulated search, 3 to 6.5 CPU minutes
+each, on every draw. The command benches alone took 337 CPU minutes, so a
+2-core machine would need about 3 hours. The CPU minutes of one run of each
+long bench were:
 
 | Bench | CPU minutes a run |
 |---|---|
-| system | 26 (tt), 25 (ss_cold), 20 (ff_hot) |
-| row_bright | 7.0 to 8.1 at tt (with the 10 C and 45 C searches), 2.7 to 3.5 elsewhere |
-| row_dim | 6.1 to 6.8 at tt, 1.7 to 4.1 elsewhere |
-| row_noise | 2.8 to 3.9 |
-| slice_step (drawn slice) | 1.6 to 3.0 |
-
-At tt the searches at 10 C and 45 C stored the same code as the one at
-37 C (2) on all six draws of row_bright and row_dim.
+| system | 11.5 (tt), 10.3 (ss_cold), 10.0 (ff_hot) |
+| row_bright | 20.0 to 22.9 at tt (with the 10 C and 45 C searches), 8.2 to 10.7 elsewhere |
+| row_dim | 13.4 to 15.7 at tt, 5.4 to 7.4 elsewhere |
+| row_noise | 7.7 to 9.8 |
+| slice_step (drawn slice) | 4.3 to 7.8 |
 
 ### Extracted slices in the row
 
@@ -104,11 +118,13 @@ own transistor, so `make extracted` merges the units that share all four
 terminals and their size into one device with mult and m and keeps every
 wiring capacitor (doc/layout.rst). The benches find a pixel's net n in
 slice position K as xpK_n where n is internal to the pixel. The row
-benches and the whole-IP bench's searches solve with KLU. A bar whose
-operating point fell back to a transient runs again with Sparse 1.3, while
-a search takes no second run and counts such a code as firing. The
-whole-IP bench's bar patterns and the design-review cases stay on Sparse
-1.3, and the quiescent deck uses KLU alone.
+benches and the whole-IP bench solve with KLU. A bar whose operating point
+fell back to a transient runs again with Sparse 1.3, while an
+operating-point search takes no second run and counts such a code as
+firing. The design-review cases stay on Sparse 1.3, and the quiescent deck
+uses KLU alone. The co-simulated logic leaves TRIM, TRIM_OUT and SHORT
+inverted through kit inverters, so every operating point before the logic
+first runs sees their reset levels (doc/failures.rst).
 
 ## Using it
 
