@@ -15,7 +15,7 @@ an EDGE that changes after its window opens, P more than 1 mV from its
 level when the window opens, a phase charge more than 5% from 270 nC or an
 imbalance over 1%.
 
-The sweep takes about 2.6 CPU hours, so it runs outside CI. You can run it
+The sweep took 2.3 CPU hours, so it runs outside CI. You can run it
 with ``make system-draws``, which runs four at a time unless JOBS is given.
 
 Results
