@@ -9,45 +9,14 @@ namespace eval chip {
 # Logic wrapper with the project root filled in, on its own clock
 #
 # The logic runs its own 20 kHz clock (+own_clock), and CLK only reaches
-# its input bridge. With static set, the co-simulated logic is replaced by gates that pass
-# TRIM_IN to TRIM and hold the stimulator idle; every transistor stays
-# where it is, so the seed draws the same sample.
-proc chip::ctrl_text {text root static} {
+# its input bridge.
+proc chip::ctrl_text {text root} {
     set count [regsub {sim_args=\["\$ROOT/build/logic/ctrl_cosim.vvp"\]} $text \
         {sim_args=["$ROOT/build/logic/ctrl_cosim.vvp" "+own_clock"]} text]
     if {$count != 1} {
         error "ctrl netlist names the logic image $count times"
     }
-    set text [string map [list {$ROOT} $root] $text]
-    if {!$static} {
-        return $text
-    }
-
-    # Cut the logic instance and its model
-    set count [regsub {\nalogic \[[^\n]*(\n\+[^\n]*)*} $text {} text]
-    if {$count != 1} {
-        error "ctrl netlist holds $count logic instances"
-    }
-    set count [regsub {\n\.model ctrl_logic [^\n]*} $text {} text]
-    if {$count != 1} {
-        error "ctrl netlist holds $count logic models"
-    }
-
-    # Pass TRIM_IN through and hold the stimulator idle
-    set gates {}
-    foreach bit {0 1 2 3} {
-        lappend gates "apass_trim$bit d_trim_in${bit}_b d_trim${bit}_b static_buffer" \
-            "apass_out$bit d_trim_in${bit}_b d_trim_out${bit}_b static_buffer"
-    }
-    foreach name {busy cal_done cal_fail en sign unsign dcode0 dcode1 dcode2 dcode3 dcode4 short_b} {
-        lappend gates "ahold_$name d_$name static_low"
-    }
-    lappend gates ".model static_buffer d_buffer" ".model static_low d_pulldown"
-    set count [regsub {\n\.ends ctrl} $text "\n[join $gates \n]\n.ends ctrl" text]
-    if {$count != 1} {
-        error "ctrl netlist has no end"
-    }
-    return $text
+    return [string map [list {$ROOT} $root] $text]
 }
 
 # Deck of the whole IP
@@ -61,8 +30,7 @@ proc chip::deck {title header currents setting options} {
     }
     lappend lines [dict get [rowbench::cells] text] \
         [rowbench::slurp [file join $root spice row50.spice]]
-    set static [dict exists $options static]
-    lappend lines [ctrl_text [rowbench::slurp [file join $root spice ctrl.spice]] $root $static]
+    lappend lines [ctrl_text [rowbench::slurp [file join $root spice ctrl.spice]] $root]
     foreach name {stimulator akeril} {
         lappend lines [rowbench::slurp [file join $root spice $name.spice]]
     }
@@ -98,12 +66,9 @@ proc chip::deck {title header currents setting options} {
         lappend lines ".save [join [dict get $options save]]"
     }
 
-    # Solve with KLU where asked. rowbench::solve repeats the bar on the row
-    # alone with Sparse 1.3 where it fell back. The searches count an
-    # unsolved code as firing, and the logic's search starts from reset, so
-    # neither runs again. The bar patterns keep Sparse 1.3, which solved all
-    # six of them in the last schematic sign-off while KLU failed the bright
-    # one on the extracted row at tt, because a second run would double them.
+    # Solve with KLU where asked. A bar whose operating point fell back runs
+    # again with Sparse 1.3 through rowbench::solve, while the logic's
+    # search, which starts from reset, runs once.
     set solver [expr {[dict exists $options klu] ? [list "option klu"] : {}}]
     lappend lines ".control" "set num_threads=1" {*}$solver {*}[dict get $options control] \
         ".endc" ".end"

@@ -394,7 +394,7 @@ proc slice_step::deck {title header currents setting control options} {
     }
     lappend lines [rowbench::slurp [rowbench::env SIGNOFF_NETLIST]]
     if {$logic} {
-        set ctrl [chip::ctrl_text [rowbench::slurp [file join $root spice ctrl.spice]] $root 0]
+        set ctrl [chip::ctrl_text [rowbench::slurp [file join $root spice ctrl.spice]] $root]
         lappend lines $ctrl
     }
 

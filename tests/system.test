@@ -59,41 +59,19 @@ test failures-9 {a bar whose P is more than 1 mV off its DC level fails} {
     list [system::failures [parts dim_p_offset_mv 1.0]] [system::failures [parts bright_p_offset_mv 1.1]]
 } {{} bright_not_still}
 
-# Logic wrapper with the logic replaced by static gates
+# Logic wrapper of the co-simulation
 set ctrl [rowbench::slurp [file join $rowbench::root spice ctrl.spice]]
 
-proc transistors {text} {
-    regexp -all -inline -line {^x\S+ .*$} $text
-}
-
-test ctrl-1 {the static wrapper keeps every kit cell in its place} {
-    set logic [chip::ctrl_text $ctrl /root 0]
-    set static [chip::ctrl_text $ctrl /root 1]
-    list [expr {[transistors $logic] eq [transistors $static]}] [llength [transistors $static]]
-} {1 84}
-
-test ctrl-2 {the static wrapper has no co-simulated logic and passes TRIM_IN} {
-    set static [chip::ctrl_text $ctrl /root 1]
-    list [regexp -line {^alogic } $static] [regexp {d_cosim} $static] \
-        [regexp -line {^apass_trim2 d_trim_in2_b d_trim2_b static_buffer$} $static] \
-        [regexp -line {^ahold_short_b d_short_b static_low$} $static]
-} {0 0 1 1}
-
 test ctrl-3 {the logic runs its own clock and takes the root} {
-    set logic [chip::ctrl_text $ctrl /root 0]
+    set logic [chip::ctrl_text $ctrl /root]
     list [regexp {alogic \[ d_clk d_rst_n_b} $logic] \
         [regexp {sim_args=\["/root/build/logic/ctrl_cosim.vvp" "\+own_clock"\]} $logic]
 } {1 1}
 
 test ctrl-5 {a wrapper that names no logic image is an error} -body {
     regsub {sim_args=\[[^]]*\]} $ctrl {sim_args=[]} broken
-    chip::ctrl_text $broken /root 0
+    chip::ctrl_text $broken /root
 } -returnCodes error -match glob -result {*names the logic image 0 times*}
-
-test ctrl-4 {a wrapper without its logic instance is an error} -body {
-    regsub {\nalogic [^\n]*} $ctrl {} broken
-    chip::ctrl_text $broken /root 1
-} -returnCodes error -match glob -result {*0 logic instances*}
 
 # The logic runs its own clock in co-simulation, so no analog bench
 # drives CLK into it. The top cell's wiring of CLK is checked here.
