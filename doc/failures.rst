@@ -510,3 +510,34 @@ to 8 (``signoff sim signoff/akeril.toml row_dim --corner tt --samples 2``,
 the same for row_bright and row_dim at ff_hot with three draws, extracted
 row).
 
+
+Photocurrent probe of the row model
+-----------------------------------
+
+The first row model read each pixel's photocurrent through a zero-volt
+branch from VDD to PD. ngspice loaded the OSDI model and named the branch,
+but stamped nothing of the model at all: PD sat at -25 nV, H at zero and
+EDGE low on a lit bar. A two-terminal Verilog-A resistor without a probe
+branch stamped correctly in the same ngspice.
+
+Fix: the model holds PD near VDD with a 1 kOhm sense resistance and reads
+the current across it (25 uV at 25 nA). Nothing else sees PD, so the drop
+changes no figure.
+
+Lambda of the model from a saturated lateral
+--------------------------------------------
+
+The model first took lambda of each range from one pixel whose Ms drain
+was held 150 mV below its H, as the ratio of the lateral to the vertical
+current. That reads the diffusor's pseudo-conductances only in weak
+inversion. In the bright range VF holds Ms in moderate inversion, where
+150 mV does not saturate it, and the block gave lambda 0.85 at 25 nA and
+0.54 at 10 pA against about 1.0 that the row's decay outside the bar
+shows. The model's profile then missed the transistors' by 4.0% of its
+swing at tt (``signoff sim signoff/akeril.toml model_profile --corner tt``,
+extracted row).
+
+Fix: a pair of pixels, lit and unlit, joined by the lit one's Ms, as the
+row joins them. Lambda squared is the lateral current over the difference
+of the two vertical currents, 1.047 in the bright range at tt, and the
+profile now agrees within 1.8% at tt.

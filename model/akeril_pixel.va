@@ -1,6 +1,5 @@
 // Akeril pixel model
 
-`include "constants.vams"
 `include "disciplines.vams"
 
 module akeril_pixel(pd, h, hr, edge_out, trim0, trim1, trim2, trim3, range, vdd, vss);
@@ -30,7 +29,10 @@ module akeril_pixel(pd, h, hr, edge_out, trim0, trim1, trim2, trim3, range, vdd,
   (*type="instance"*) parameter real error_h = 0 from (-1:inf);
   (*type="instance"*) parameter real error_smt = 0 from (-1:inf);
 
-  // Sense resistance that holds PD near VDD; ngspice drops the stamps of a zero-volt probe branch
+  // Sense resistance that holds PD near VDD
+  //
+  // A zero-volt branch would read the current with no drop, but ngspice
+  // loses every stamp of an OSDI model that probes such a branch.
   parameter real r_sense = 1e3 from (0:inf);
 
   real supply, bright, lambda, i_floor, code;
