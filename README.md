@@ -52,7 +52,8 @@ which CI prints.
 | logic_bench, logic_reset | 0, 0 | 0 failed checks, 0 unknown outputs | met |
 | slice_edge (drawn slice) | 0 px, 3 draws a corner | 0 in all 9 runs at the logic's code, extracted slice and bias generator; SIGNOFF PASS for signoff/slice8.toml | met |
 | electrode_residual (stretch) | 50 mV at 45 C | below 1e-13 mV | met |
-| model_profile, logic flow rows | | not built | open |
+| model_profile | 10% of the swing at each corner | 1.77% (tt), 3.27% (ss_cold), 1.76% (ff_hot), from `signoff sim` runs on eec6668 before CI (doc/model.rst) | met |
+| logic flow rows | | not built | open |
 
 The logic stored the same code as the operating-point search in all 24 row
 runs. At tt its searches at 10 C and 45 C stored code 2 as well, on all six
@@ -130,6 +131,7 @@ first runs sees their reset levels (doc/failures.rst).
 
 You need the tools of this machine kind on your PATH: `signoff` (the
 project's sign-off command), ngspice 45 with its d_cosim and Icarus bridge,
+OpenVAF,
 Icarus Verilog, xschem, Yosys, tclsh with tcllib and tcltest, and the SKY130
 kit under `PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed
 off; `SIGNOFF OPEN` means that everything that failed is on the pending list.
@@ -150,6 +152,13 @@ The design-review cases run one pixel (or a short row) at the three corners.
 bars (doc/threshold_window.rst):
 
     make pixel_mirror pixel_trip pixel_leak pixel_ratio trim_leak pixel_window
+
+The row model is a Verilog-A pixel under OpenVAF in a chain of 50
+(doc/model.rst). The command bench model_profile takes its parameters from
+block runs of the pixel and the bias generator at the corner and compares
+its bright-bar profile with the transistor row's:
+
+    signoff sim signoff/akeril.toml model_profile --corner tt
 
 The crossings of the supply and temperature ranges run outside CI:
 
@@ -190,6 +199,7 @@ draws both and runs DRC, LVS and the extraction:
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf cells: pixel, vfgen, stim_dac, hbridge, lvlshift |
+| model/ | the Verilog-A pixel model and its row |
 | layout/ | Magic Tcl drawing slice8 and vfgen |
 | spice/ | levels above: slice8, row50, stimulator, akeril, and the logic wrappers |
 | rtl/ | the controller `akeril_ctrl` |
@@ -198,7 +208,7 @@ draws both and runs DRC, LVS and the extraction:
 | signoff/ | the configurations of the whole IP (models) and the drawn slice (analog), the locked limits and the pending list; `make test` signs off every configuration here |
 | sweeps/ | configurations of the sweeps outside sign-off: the passive corners of `make crossings` and the whole IP on draws of `make system-draws` |
 | tests/ | tcltest suites, test inputs in tests/cases, planted faults in tests/faults |
-| doc/ | design review, design failures, threshold window, layout |
+| doc/ | design review, design failures, threshold window, layout, row model |
 
 ## References
 
