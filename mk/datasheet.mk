@@ -41,14 +41,13 @@ DATASHEET_SYSTEM := $(DATASHEET_BUILD)/system/spec/system/$(DATASHEET_CORNER)
 $(DATASHEET_PLOTS)/edge_maps.png: $(DATASHEET_BUILD)/system/commit scripts/plotdata.tcl \
   scripts/plots/edge_maps.gp
 	@mkdir -p $(@D)
-	grep -q '^slices: extracted' $(DATASHEET_SYSTEM)/run.log \
+	grep -q '^slices: extracted' $(DATASHEET_SYSTEM)/command.log \
 	  || { echo "datasheet: the system run did not use the extracted slices"; exit 1; }
 	tclsh scripts/plotdata.tcl edges $(DATASHEET_SYSTEM)/bright_pattern.edges.txt \
-	  $(DATASHEET_VDD) $(DATASHEET_BUILD)/edges_bright.dat
-	tclsh scripts/plotdata.tcl edges $(DATASHEET_SYSTEM)/dim_pattern.edges.txt \
-	  $(DATASHEET_VDD) $(DATASHEET_BUILD)/edges_dim.dat
-	$(GNUPLOT) -e "bright='$(DATASHEET_BUILD)/edges_bright.dat'; dim='$(DATASHEET_BUILD)/edges_dim.dat'" \
-	  -e "run='$(call datasheet_label,system)'; output='$@'" scripts/plots/edge_maps.gp
+	  $(DATASHEET_SYSTEM)/dim_pattern.edges.txt $(DATASHEET_VDD) $(DATASHEET_BUILD)/edge_maps.dat
+	$(GNUPLOT) -e "data='$(DATASHEET_BUILD)/edge_maps.dat'; settings='$(DATASHEET_BUILD)/edge_maps.dat.gp'" \
+	  -e "run='$(call datasheet_label,system)'; output='$@'" scripts/plots/edge_maps.gp \
+	  || { rm -f $@; exit 1; }
 	@test -s $@ || { echo "gnuplot wrote no $@"; exit 1; }
 
 # Electrode current of one pulse pair
@@ -59,7 +58,8 @@ $(DATASHEET_PLOTS)/stim_pulse.png: $(DATASHEET_BUILD)/stim_pulse/commit scripts/
 	  $(DATASHEET_BUILD)/stim_pulse/spec/stim_pulse/$(DATASHEET_CORNER)/stim_pulse.dat \
 	  $(DATASHEET_BUILD)/stim_pulse.dat
 	$(GNUPLOT) -e "data='$(DATASHEET_BUILD)/stim_pulse.dat'" \
-	  -e "run='$(call datasheet_label,stim_pulse)'; output='$@'" scripts/plots/stim_pulse.gp
+	  -e "run='$(call datasheet_label,stim_pulse)'; output='$@'" scripts/plots/stim_pulse.gp \
+	  || { rm -f $@; exit 1; }
 	@test -s $@ || { echo "gnuplot wrote no $@"; exit 1; }
 
 # DAC transfer, DNL and INL of draw 1
@@ -71,7 +71,8 @@ $(DATASHEET_PLOTS)/dac_linearity.png: $(DATASHEET_BUILD)/dac_linearity/commit sc
 	  $(DATASHEET_BUILD)/dac_linearity.dat
 	$(GNUPLOT) -e "data='$(DATASHEET_BUILD)/dac_linearity.dat'" \
 	  -e "run='$(call datasheet_label,dac_linearity) (draw 1)'; output='$@'" \
-	  scripts/plots/dac_linearity.gp
+	  scripts/plots/dac_linearity.gp \
+	  || { rm -f $@; exit 1; }
 	@test -s $@ || { echo "gnuplot wrote no $@"; exit 1; }
 
 # Bright smoothing-node profile, transistors against the row model
@@ -79,8 +80,9 @@ $(DATASHEET_PLOTS)/model_profile.png: $(DATASHEET_BUILD)/model_profile/commit sc
   scripts/plots/model_profile.gp
 	@mkdir -p $(@D)
 	tclsh scripts/plotdata.tcl profile \
-	  $(DATASHEET_BUILD)/model_profile/spec/model_profile/$(DATASHEET_CORNER)/run.log \
+	  $(DATASHEET_BUILD)/model_profile/spec/model_profile/$(DATASHEET_CORNER)/command.log \
 	  $(DATASHEET_BUILD)/model_profile.dat
 	$(GNUPLOT) -e "data='$(DATASHEET_BUILD)/model_profile.dat'" \
-	  -e "run='$(call datasheet_label,model_profile)'; output='$@'" scripts/plots/model_profile.gp
+	  -e "run='$(call datasheet_label,model_profile)'; output='$@'" scripts/plots/model_profile.gp \
+	  || { rm -f $@; exit 1; }
 	@test -s $@ || { echo "gnuplot wrote no $@"; exit 1; }

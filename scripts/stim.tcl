@@ -147,8 +147,11 @@ proc stim::read_codes {path} {
     return $list
 }
 
-# Largest DNL and endpoint INL in LSB
-proc stim::linearity {currents} {
+# DNL of every step and endpoint INL of every code, in LSB
+#
+# The DNL list starts at code 1, the step from code 0, and the INL list at
+# code 0.
+proc stim::code_errors {currents} {
     set last [expr {[llength $currents] - 1}]
     if {$last < 1} {
         error "need at least two codes"
@@ -158,15 +161,27 @@ proc stim::linearity {currents} {
     if {$lsb <= 0} {
         error "full scale does not exceed code 0"
     }
+    set dnl {}
+    set inl {0.0}
+    for {set code 1} {$code <= $last} {incr code} {
+        lappend dnl [expr {([lindex $currents $code] - [lindex $currents [expr {$code - 1}]]) / $lsb - 1.0}]
+        lappend inl [expr {([lindex $currents $code] - $zero) / $lsb - $code}]
+    }
+    return [dict create lsb $lsb dnl $dnl inl $inl]
+}
+
+# Largest DNL and endpoint INL in LSB
+proc stim::linearity {currents} {
+    set errors [code_errors $currents]
     set dnl 0.0
     set inl 0.0
-    for {set code 1} {$code <= $last} {incr code} {
-        set step [expr {([lindex $currents $code] - [lindex $currents [expr {$code - 1}]]) / $lsb - 1.0}]
-        set deviation [expr {([lindex $currents $code] - $zero) / $lsb - $code}]
+    foreach step [dict get $errors dnl] {
         set dnl [expr {max($dnl, abs($step))}]
+    }
+    foreach deviation [dict get $errors inl] {
         set inl [expr {max($inl, abs($deviation))}]
     }
-    return [dict create dnl_lsb $dnl inl_lsb $inl lsb_ua [expr {$lsb * 1e6}]]
+    return [dict create dnl_lsb $dnl inl_lsb $inl lsb_ua [expr {[dict get $errors lsb] * 1e6}]]
 }
 
 proc stim::print {figures} {
