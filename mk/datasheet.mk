@@ -3,10 +3,12 @@
 DATASHEET_BUILD := $(BUILD)/datasheet
 DATASHEET_PLOTS := doc/plots
 DATASHEET_CORNER := tt
+# Supply of that corner, whose half is the EDGE level
 DATASHEET_VDD := 1.8
 GNUPLOT ?= gnuplot
 
-# One draw of the DAC, the first of the sign-off's fixed seeds
+# Run the DAC on two draws and plot the first (seed 1), because signoff
+# sim takes no fewer than two samples
 DATASHEET_RUN_dac_linearity := --samples 2 -j 2
 
 .PHONY: datasheet-plots datasheet-runs
@@ -20,7 +22,7 @@ datasheet-runs: $(DATASHEET_BUILD)/system/commit $(DATASHEET_BUILD)/stim_pulse/c
 # Run one bench at the typical corner and note the commit it started on
 #
 # A run is kept until build/datasheet is removed, because the system bench
-# takes about 11 CPU minutes. The build is order-only for the same reason.
+# takes 8 to 12 CPU minutes. The build is order-only for the same reason.
 $(DATASHEET_BUILD)/%/commit: | netlists layout extracted logic
 	@mkdir -p $(DATASHEET_BUILD)
 	git describe --always --dirty --abbrev=7 > $(DATASHEET_BUILD)/$*.commit
@@ -35,7 +37,8 @@ datasheet_label = signoff sim $(1) --corner $(DATASHEET_CORNER), commit $$(cat $
 
 # Edge maps of both ranges from the whole-IP bench
 #
-# The slices must be extracted, because the caption under the plot says so.
+# Stop unless the run used the extracted slices, which the datasheet states
+# under the plot.
 DATASHEET_SYSTEM := $(DATASHEET_BUILD)/system/spec/system/$(DATASHEET_CORNER)
 
 $(DATASHEET_PLOTS)/edge_maps.png: $(DATASHEET_BUILD)/system/commit scripts/plotdata.tcl \

@@ -88,25 +88,25 @@ proc plotdata::profile_rows {path} {
     set lines [split [read $channel] \n]
     close $channel
     set found [dict create]
-    set number 0
+    set row 0
     foreach line $lines {
-        incr number
+        incr row
         if {![regexp {^profile\s} $line]} {
             continue
         }
         set fields [regexp -all -inline {\S+} $line]
         if {[llength $fields] != 4} {
-            error "$path:$number: expected profile K TRANSISTOR MODEL"
+            error "$path:$row: expected profile K TRANSISTOR MODEL"
         }
         lassign $fields -> pixel transistor model
-        if {![string is integer -strict $pixel] || $pixel < 1 || $pixel > $pixels} {
-            error "$path:$number: no such pixel: $pixel"
+        if {![regexp {^[0-9]+$} $pixel] || [scan $pixel %d] < 1 || [scan $pixel %d] > $pixels} {
+            error "$path:$row: no such pixel: $pixel"
         }
-        number $transistor "$path:$number: transistor current"
-        number $model "$path:$number: model current"
+        number $transistor "$path:$row: transistor current"
+        number $model "$path:$row: model current"
         set pixel [scan $pixel %d]
         if {[dict exists $found $pixel]} {
-            error "$path:$number: pixel $pixel appears twice"
+            error "$path:$row: pixel $pixel appears twice"
         }
         dict set found $pixel [list [expr {1e9 * $transistor}] [expr {1e9 * $model}]]
     }

@@ -7,7 +7,7 @@ set title run font ",8"
 set xlabel "Time (us)"
 set ylabel "Electrode current, E1 to E2 (mA)"
 set grid lc rgb "#dddddd"
-set yrange [-2.2:2.2]
+set offsets 0, 0, 0.2, 0.2
 set ytics 0.5
 plot data using 1:2 with lines lw 1.5 lc rgb "#2050a0" notitle, \
      0 with lines lc rgb "#888888" notitle
