@@ -313,9 +313,9 @@ simulated:
    * - model_profile
      - 10% of the swing
      - tt, ss_cold, ff_hot
-     - not yet measured
-     -
-     -
+     - 1.77% (tt), 3.27% (ss_cold), 1.76% (ff_hot)
+     - model against the extracted row
+     - signoff sim on eec6668 (doc/model.rst)
    * - logic_bench
      - 0 failed checks
      - once
@@ -396,10 +396,13 @@ shorted, and its DNL and endpoint INL, from dac_linearity at tt on commit
 8d860df, schematic, mismatch draw 1 (seed 1). The LSB of this draw is
 57.89 uA, its largest DNL 0.034 LSB and its largest INL 0.090 LSB.
 
-The profile of the bright smoothing node, transistors against the row
-model, will be drawn as ``plots/model_profile.png`` from the bench
-model_profile at tt. It is not yet measured, and ``make datasheet-plots``
-stops at that plot until the bench exists.
+.. image:: plots/model_profile.png
+   :alt: Vertical current of every pixel on the bright bar, transistors and row model
+
+Vertical current of every pixel on the bright bar, the transistor row
+(extracted slices) against the Verilog-A row model with the parameters of
+its block runs, from model_profile at tt on commit 0633019. The largest
+difference is 1.77% of the swing, at pixel 20 (doc/model.rst).
 
 .. image:: slice8_layout.png
    :alt: The eight pixels of slice8
@@ -428,8 +431,6 @@ Not measured
 
 The following have not been run or do not exist yet:
 
-- the Verilog-A row model and its comparison with the transistors
-  (model_profile)
 - the OpenROAD flow of the controller, so it has no routed layout and no
   slack figures (logic_routed, logic_slack_slow, logic_slack_fast)
 - a layout of the whole IP, of the stimulator, of the controller and of
