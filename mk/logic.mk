@@ -6,7 +6,7 @@ LOGIC_LIBERTY := $(LOGIC_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 LOGIC_CELLS := $(LOGIC_HD)/spice/sky130_fd_sc_hd.spice
 LOGIC_RTL := rtl/akeril_ctrl.sv
 
-.PHONY: logic logic-bench logic-reset
+.PHONY: logic logic-bench logic-reset logic-flow
 
 logic: $(LOGIC_BUILD)/ctrl_cosim.vvp $(LOGIC_BUILD)/ctrl_hd.spice
 
@@ -15,6 +15,10 @@ logic-bench:
 
 logic-reset:
 	tclsh scripts/logic_reset.tcl
+
+# Place and route with the stock flow in build/flow, and time both corners
+logic-flow:
+	tclsh scripts/logic_flow.tcl
 
 # Compile the co-simulation image for d_cosim
 $(LOGIC_BUILD)/ctrl_cosim.vvp: $(LOGIC_RTL) benches/logic/ctrl_cosim.sv
