@@ -53,7 +53,7 @@ which CI prints.
 | slice_edge (drawn slice) | 0 px, 3 draws a corner | 0 in all 9 runs at the logic's code, extracted slice and bias generator; SIGNOFF PASS for signoff/slice8.toml | met |
 | electrode_residual (stretch) | 50 mV at 45 C | below 1e-13 mV | met |
 | model_profile | 10% of the swing at each corner | 1.77% (tt), 3.27% (ss_cold), 1.76% (ff_hot), from `signoff sim` runs on eec6668 before CI (doc/model.rst) | met |
-| logic flow rows | | not built | open |
+| logic_routed, logic_slack_slow, logic_slack_fast | 0 violations, 0 ns, 0 ns | 0 violations, 0.848 ns (slow), 0.104 ns (fast), worst of setup and hold, from `signoff sim signoff/akeril.toml logic_flow` on 328a3c3 before CI | met |
 
 The logic stored the same code as the operating-point search in all 24 row
 runs. At tt its searches at 10 C and 45 C stored code 2 as well, on all six
@@ -160,6 +160,29 @@ its bright-bar profile with the transistor row's:
 
     signoff sim signoff/akeril.toml model_profile --corner tt
 
+The controller goes through the kit's stock OpenROAD flow (sky130hd, slow
+and fast Liberty, 5% derate) in the command bench logic_flow, which routes
+it and times the routed netlist with OpenSTA at each corner alone:
+
+    make logic-flow
+
+The flow synthesises the controller again with its own Yosys script, then
+buffers the ports, builds a clock tree and adds delay cells for hold at the
+fast corner, so the netlist that it routes and times (6_final.v in its run
+folder) holds 147 repair buffers that the quiescent bench's netlist lacks.
+The quiescent bench simulates build/logic/ctrl_hd.spice at transistor level,
+which mk/logic.mk writes from a plain Yosys mapping of the same RTL against
+the typical Liberty, with one clkbuf_16 in place of the clock tree, because
+`make all` builds it in seconds and the gate-level reset test reads it too,
+whereas the flow takes about 5 CPU minutes. The quiescent power therefore
+leaves out the leakage of the flow's added cells, which has not been
+measured.
+
+The datasheet, doc/datasheet.rst, gives the pins, operating conditions,
+trim and pulse timing, results and what is not yet measured.
+`make datasheet-plots` runs the system, stim_pulse, dac_linearity and
+model_profile benches at tt and draws its plots in doc/plots with gnuplot.
+
 The crossings of the supply and temperature ranges run outside CI:
 
     make crossings
@@ -200,6 +223,7 @@ draws both and runs DRC, LVS and the extraction:
 |---|---|
 | xschem/ | leaf cells: pixel, vfgen, stim_dac, hbridge, lvlshift |
 | model/ | the Verilog-A pixel model and its row |
+| flow/ | the controller's OpenROAD flow settings, constraints and timing script |
 | layout/ | Magic Tcl drawing slice8 and vfgen |
 | spice/ | levels above: slice8, row50, stimulator, akeril, and the logic wrappers |
 | rtl/ | the controller `akeril_ctrl` |
@@ -208,7 +232,7 @@ draws both and runs DRC, LVS and the extraction:
 | signoff/ | the configurations of the whole IP (models) and the drawn slice (analog), the locked limits and the pending list; `make test` signs off every configuration here |
 | sweeps/ | configurations of the sweeps outside sign-off: the passive corners of `make crossings` and the whole IP on draws of `make system-draws` |
 | tests/ | tcltest suites, test inputs in tests/cases, planted faults in tests/faults |
-| doc/ | design review, design failures, threshold window, layout, row model |
+| doc/ | datasheet and its plots, design review, design failures, threshold window, layout, row model |
 
 ## References
 
