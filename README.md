@@ -55,6 +55,16 @@ which CI prints.
 | model_profile | 10% of the swing at each corner | 1.77% (tt), 3.27% (ss_cold), 1.76% (ff_hot), from `signoff sim` runs on eec6668 before CI (doc/model.rst) | met |
 | logic_routed, logic_slack_slow, logic_slack_fast | 0 violations, 0 ns, 0 ns | 0 violations, 0.848 ns (slow), 0.104 ns (fast), worst of setup and hold, from `signoff sim signoff/akeril.toml logic_flow` on 328a3c3 before CI | met |
 
+Four planted faults, each a patch that signoff applies to a copy, must
+turn a passing item into a failing one in every sign-off:
+
+| Fault | Patch | Must fail |
+|---|---|---|
+| DAC legs 0 and 1 swapped | tests/faults/dac_swap_legs.patch | dac_dnl |
+| slice 3's lateral joined to the wrong neighbour in the row | tests/faults/row_wrong_neighbour.patch | model_profile |
+| one Mn2 unit of the slice's mirror array with its drain on N1 | tests/faults/slice_centroid.patch | lvs (signoff/slice8.toml) |
+| trim search storing its quiet code without the extra step | tests/faults/ctrl_no_extra_step.patch | logic_bench |
+
 The logic stored the same code as the operating-point search in all 24 row
 runs. At tt its searches at 10 C and 45 C stored code 2 as well, on all six
 draws of row_bright and row_dim. On the drawn slice, in the dim range, the
