@@ -331,21 +331,21 @@ simulated:
    * - logic_routed
      - 0 violations
      - once
-     - not yet measured
-     -
-     -
+     - 0 violations
+     - routed netlist of the flow
+     - signoff sim on 328a3c3
    * - logic_slack_slow
      - at least 0 ns
      - once
-     - not yet measured
-     -
-     -
+     - 0.848 ns, worst of setup and hold
+     - routed netlist of the flow
+     - signoff sim on 328a3c3
    * - logic_slack_fast
      - at least 0 ns
      - once
-     - not yet measured
-     -
-     -
+     - 0.104 ns, worst of setup and hold
+     - routed netlist of the flow
+     - signoff sim on 328a3c3
    * - slice_edge (signoff/slice8.toml)
      - 0 px
      - tt, ss_cold, ff_hot, 3 draws each
@@ -431,8 +431,9 @@ Not measured
 
 The following have not been run or do not exist yet:
 
-- the OpenROAD flow of the controller, so it has no routed layout and no
-  slack figures (logic_routed, logic_slack_slow, logic_slack_fast)
+- the controller's routed layout in any simulation, because the whole-IP
+  and quiescent benches use a plain Yosys mapping and the flow's layout is
+  only routed and timed
 - a layout of the whole IP, of the stimulator, of the controller and of
   pixels 49 and 50, and LEF or GDS views for integration
 - the compliance of the stimulator (the largest series resistance at which
