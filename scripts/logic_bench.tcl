@@ -31,16 +31,16 @@ proc logic::figure {log name} {
     return [scan $value %d]
 }
 
-# Pick the folder for compiled images
-proc logic::work_folder {} {
+# Pick the run folder: signoff's, or one under build/ from make
+proc logic::work_folder {{name logic}} {
     variable root
     if {[info exists ::env(SIGNOFF_DIR)] && $::env(SIGNOFF_DIR) ne ""} {
         set folder $::env(SIGNOFF_DIR)
     } else {
-        set folder [file join $root build logic]
+        set folder [file join $root build $name]
     }
     file mkdir $folder
-    return $folder
+    return [file normalize $folder]
 }
 
 # Compile a testbench with the RTL and run it, returning its figure

@@ -2,18 +2,13 @@
 # Controller flow runner
 
 package require json
+source [file join [file dirname [file normalize [info script]]] logic_bench.tcl]
 
 namespace eval flow {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable number {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$}
 }
 
-# Check that a tool is on the PATH
-proc flow::require {tool} {
-    if {[auto_execok $tool] eq ""} {
-        error "$tool is not on the PATH"
-    }
-}
 
 # Read a whole report, failing if it is missing
 proc flow::read_report {path} {
@@ -24,18 +19,6 @@ proc flow::read_report {path} {
     set text [read $channel]
     close $channel
     return $text
-}
-
-# Pick the flow's work folder, outside the sources
-proc flow::work_folder {} {
-    variable root
-    if {[info exists ::env(SIGNOFF_DIR)] && $::env(SIGNOFF_DIR) ne ""} {
-        set folder $::env(SIGNOFF_DIR)
-    } else {
-        set folder [file join $root build flow]
-    }
-    file mkdir $folder
-    return [file normalize $folder]
 }
 
 # Read the flow's settings from its 'make print-NAME' lines
@@ -91,9 +74,9 @@ proc flow::worst_slack {text} {
 
 # Run the stock flow from RTL to the final layout
 proc flow::run_flow {folder config} {
-    require make
-    require openroad
-    require yosys
+    logic::require make
+    logic::require openroad
+    logic::require yosys
     if {![info exists ::env(FLOW_HOME)] || ![file isdirectory $::env(FLOW_HOME)]} {
         error "FLOW_HOME does not name the OpenROAD flow"
     }
@@ -127,7 +110,7 @@ proc flow::run_flow {folder config} {
 # Time the final layout at one corner with its own Liberty alone
 proc flow::time_corner {folder corner liberty} {
     variable root
-    require sta
+    logic::require sta
     if {![file readable $liberty]} {
         error "the $corner Liberty $liberty is missing"
     }
@@ -151,7 +134,7 @@ proc flow::time_corner {folder corner liberty} {
 # Run the flow and print its three figures
 proc flow::main {} {
     variable root
-    set folder [work_folder]
+    set folder [logic::work_folder flow]
     set settings [run_flow $folder [file join $root flow config.mk]]
     if {[lsort [dict get $settings CORNERS]] ne {fast slow}} {
         error "the flow's corners are '[dict get $settings CORNERS]', not slow and fast"

@@ -125,7 +125,7 @@ test corner-no-layout {fails when the flow left no final netlist} -setup {
     -result "OpenSTA failed at the fast corner*"
 
 test require-missing {fails on a tool that is not installed} -body {
-    flow::require no_such_router_here
+    logic::require no_such_router_here
 } -returnCodes error -result "no_such_router_here is not on the PATH"
 
 cleanupTests
