@@ -41,7 +41,7 @@ proc profile::block_deck {header cells} {
         foreach light {lit unlit} right [list h_unlit_$range h_unlit_$range] {
             set name ${light}_$range
             set current [expr {[dict get $setting $light] + $::rowbench::dark_current}]
-            lappend lines "ipd_$name pd_$name 0 dc $current" "vb_$name b_$name 0 $trip" \
+            lappend lines "ipd_$name pd_$name 0 dc $current" "vb_$name x$name.b 0 $trip" \
                 "x$name pd_$name h_$name $right edge_$name trim trim trim trim $bias vpwr 0 pixel"
         }
     }
@@ -73,6 +73,9 @@ proc profile::block_deck {header cells} {
 # Block currents from a log, by block name and label
 proc profile::block_currents {log} {
     variable ranges
+    if {[rowbench::fallbacks $log]} {
+        error "the blocks' operating point came from the transient fallback, not from DC"
+    }
     set result [dict create]
     foreach {- name fields} [regexp -all -inline -line {^block (\S+) (.*)$} $log] {
         if {[dict exists $result $name]} {

@@ -35,7 +35,7 @@ proc model_row {name currents code range} {
         lappend edges edge$pixel
     }
     lappend lines "xrow $pds $edges trim0 trim1 trim2 trim3 range vpwr 0 row50_model" \
-        ".control" "pre_osdi $osdi" "op"
+        ".control" "pre_osdi $osdi" "set num_threads=1" "op"
     for {set pixel 1} {$pixel <= 50} {incr pixel} {
         lappend lines "echo \"vertical $pixel \$&v(xrow.h$pixel)\"" \
             "echo \"edge $pixel \$&v(edge$pixel)\""
@@ -47,6 +47,9 @@ proc model_row {name currents code range} {
     set edges {}
     foreach {- pixel value} [regexp -all -inline -line {^edge (\d+) (\S+)$} $log] {
         lappend edges [expr {$value > 0.9 ? 1 : 0}]
+    }
+    if {[llength $edges] != 50} {
+        error "the model row printed [llength $edges] EDGE values"
     }
     return [list [profile::verticals $log 1e-9] $edges]
 }
@@ -204,5 +207,126 @@ test model-4 {the bar flags its two boundaries at a low code and nothing at 15} 
     }
     list $fired [tcl::mathop::+ {*}$high]
 } {{20 30} 0}
+
+# Bench decks and the row's chain
+
+test deck-1 {every B source of the block deck drives its pixel's B node} {
+    set deck [profile::block_deck "* header" "* cells"]
+    set loose {}
+    foreach line [split $deck \n] {
+        if {![regexp {^vb_(\S+) (\S+) } $line -> name node]} {
+            continue
+        }
+        set users 0
+        foreach other [split $deck \n] {
+            if {$other ne $line && [lsearch -exact [lrange $other 1 end] $node] >= 0} {
+                incr users
+            }
+        }
+        if {!$users && [string first . $node] < 0} {
+            lappend loose $node
+        }
+    }
+    set loose
+} {}
+
+test blocks-8 {block currents from the transient fallback are an error} -body {
+    profile::block_currents "Note: Transient op started\n[case_text model_blocks.txt]"
+} -returnCodes error -match glob -result {*transient*}
+
+test row-1 {the transistor row chains every H node to the next one} {
+    set parts [rownames::subcircuits [rowbench::slurp [file join $::profile::root spice row50.spice]]]
+    set chain {}
+    foreach element [dict get $parts row50 elements] {
+        set nodes [dict get $element nodes]
+        switch [dict get $element model] {
+            slice8 {lappend chain [dict get $element name] [lindex $nodes 8] [lindex $nodes 9]}
+            pixel {lappend chain [dict get $element name] [lindex $nodes 1] [lindex $nodes 2]}
+        }
+    }
+    set wrong {}
+    set expected 1
+    foreach {name left right} $chain {
+        set width [expr {[string match xs* $name] ? 8 : 1}]
+        set next [expr {min($expected + $width, 50)}]
+        if {$left ne "h$expected" || $right ne "h$next"} {
+            lappend wrong "$name $left $right"
+        }
+        incr expected $width
+    }
+    list [expr {$expected - 1}] $wrong
+} {50 {}}
+
+# Comparison equations
+
+# Run the model row under uniform light with a given card and return its EDGE bits
+proc model_uniform {name current range code settings} {
+    set dir [makeDirectory uniform_$name]
+    set osdi [profile::compile $dir]
+    set card [dict create g_unit 1e-9 gain_iso 0.5 gain_h 0.5 gain_smt 1 trim_step 0.1 \
+        lambda_bright 1 lambda_dim 2 floor_bright 50e-12 floor_dim 0.15e-12]
+    set card [dict merge $card $settings]
+    set line ".model pixel_model akeril_pixel"
+    dict for {key value} $card {
+        append line " $key=$value"
+    }
+    set lines [list "* uniform case" [rowbench::slurp [file join $::profile::root model row50_model.spice]] \
+        $line "vsupply vpwr 0 1.8" "vrange range 0 [expr {$range eq "bright" ? 1.8 : 0}]"]
+    for {set bit 0} {$bit < 4} {incr bit} {
+        lappend lines "vtrim$bit trim$bit 0 [expr {($code >> $bit) & 1 ? 1.8 : 0}]"
+    }
+    set pds {}
+    set edges {}
+    for {set pixel 1} {$pixel <= 50} {incr pixel} {
+        lappend lines "ipd$pixel pd$pixel 0 dc $current"
+        lappend pds pd$pixel
+        lappend edges edge$pixel
+    }
+    lappend lines "xrow $pds $edges trim0 trim1 trim2 trim3 range vpwr 0 row50_model" \
+        ".control" "pre_osdi $osdi" "set num_threads=1" "op"
+    for {set pixel 1} {$pixel <= 50} {incr pixel} {
+        lappend lines "echo \"edge $pixel \$&v(edge$pixel)\""
+    }
+    lappend lines ".endc" ".end"
+    rowbench::spit [file join $dir case.sp] [join $lines \n]
+    set log [exec sh -c "cd '$dir' && ngspice -b case.sp 2>&1"]
+    set bits {}
+    foreach {- pixel value} [regexp -all -inline -line {^edge (\d+) (\S+)$} $log] {
+        lappend bits [expr {$value > 0.9 ? 1 : 0}]
+    }
+    if {[llength $bits] != 50} {
+        error "the model row printed [llength $bits] EDGE values"
+    }
+    return [lsort -unique $bits]
+}
+
+test compare-1 {I_iso is compared with gain_h times gain_smt, not gain_h alone} {
+    list [model_uniform fires 10e-9 bright 0 {gain_iso 0.5 gain_h 0.4}] \
+        [model_uniform quiet 10e-9 bright 0 {gain_iso 0.5 gain_h 0.4 gain_smt 1.3}]
+} {1 0}
+
+test compare-2 {each range adds its own floor} {
+    list [model_uniform bright_fires 1e-9 bright 0 {gain_iso 0.57}] \
+        [model_uniform bright_quiet 1e-9 bright 0 {gain_iso 0.53}] \
+        [model_uniform dim_fires 1e-12 dim 0 {gain_iso 0.7}] \
+        [model_uniform dim_quiet 1e-12 dim 0 {gain_iso 0.6}]
+} {1 0 1 0}
+
+test compare-3 {every TRIM bit adds its own weight of steps} {
+    set result {}
+    foreach code {1 2 4 8} {
+        set gain [expr {0.5 * (1 + 0.1 * $code - 0.05)}]
+        lappend result [model_uniform below_$code 10e-9 bright [expr {$code - 1}] \
+                [list gain_iso $gain floor_bright 0]] \
+            [model_uniform at_$code 10e-9 bright $code [list gain_iso $gain floor_bright 0]]
+    }
+    set result
+} {1 0 1 0 1 0 1 0}
+
+test compare-4 {the gain errors raise or lower their own copy} {
+    list [model_uniform iso 10e-9 bright 0 {error_iso 0.2}] \
+        [model_uniform iso_smt 10e-9 bright 0 {error_iso 0.2 error_smt 0.3}] \
+        [model_uniform iso_h 10e-9 bright 0 {error_iso 0.2 error_h 0.3}]
+} {1 0 0}
 
 cleanupTests
