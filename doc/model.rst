@@ -55,15 +55,20 @@ floor is Mfl's current in the lit pixel.
 ======================  ========  ========  ========
 Parameter               tt        ss_cold   ff_hot
 ======================  ========  ========  ========
-gain_iso                0.4966    0.4965    0.4926
+gain_iso                0.4966    0.4976    0.4926
 gain_h                  0.4967    0.4976    0.4933
-gain_smt                1.0001    1.0000    1.0001
+gain_smt                0.9999    0.9998    0.9999
 trim_step               0.0998    0.0998    0.0998
 lambda_bright           1.047     1.081     1.039
 lambda_dim              1.247     1.264     1.233
-floor_bright (pA)       58.1      56.1      53.5
-floor_dim (pA)          0.201     0.186     0.238
+floor_bright (pA)       56.7      54.7      52.2
+floor_dim (pA)          0.199     0.184     0.236
 ======================  ========  ========  ========
+
+The copy gains are read in the bright range only. In the dim range the
+smoothed copy's gain is 0.988 at tt and 0.973 at ff_hot, so the model's
+ratio of I_iso to the smoothed copy is 1.2% to 4.4% off there, up to 0.44
+of a trim step.
 
 Agreement with the transistors
 ------------------------------
@@ -84,12 +89,32 @@ ff_hot    1.76        20
 ========  ==========  =============
 
 These come from ``signoff sim signoff/akeril.toml model_profile --corner C``
-on commit eec6668, nominal devices, 0.5 to 0.9 CPU minutes each. The worst
+on commit bb90867, nominal devices, 0.3 to 0.6 CPU minutes each. The worst
 pixel is the first lit one, where the profile is steepest. At ss_cold the
 model reads 4.3% low at pixel 20 and 28% high at pixel 16, where the profile
 has fallen to 1.6% of its swing. Far from the bar the transistor profile
 falls faster than the model's (0.36 from pixel 17 to 16, against 0.41),
 which one lambda a range does not follow.
+
+The figure is taken on the vertical currents, which the diffusor makes a
+linear low-pass of the injected ones. Taken on H's voltage instead, with
+each model current mapped onto H through the transistor row's own pairs of
+current and voltage, the largest miss is 9.77% of a 294 mV swing at tt,
+9.21% at ss_cold and 10.49% at ff_hot, at pixel 13 or 14, where the
+model's current is about 2.6 times the transistors' (``review/h_voltage.tcl``
+of the model's review, run on the runs above).
+On the logarithm of the current the misses are 12.2%, 12.4% and 13.2%. One
+lambda a range cannot follow the tail, whose space constant falls with the
+current in the bright range, so use the model for the bar and its first
+few pixels outside, not for the dark tail's absolute level.
+
+The figure follows the pixel by construction. A slip inside the pixel
+(Ms at L = 8 um in both the schematic and the layout, which LVS passes) moves
+lambda_bright from 1.047 to 0.658 in the blocks and the model with it, so
+model_profile stays at 1.47% at tt (``signoff sim`` on a patched copy of
+bb90867). The row's wiring is checked on its own
+by the tcltest row-1, because a slip of the chain away from the bar (slice
+1 or 6) moves no pixel of the profile by more than 0.12%.
 
 Planted fault
 -------------
