@@ -97,16 +97,16 @@ falls faster than the model's (0.36 from pixel 17 to 16, against 0.41),
 which one lambda a range does not follow.
 
 The figure is taken on the vertical currents, which the diffusor makes a
-linear low-pass of the injected ones. Taken on H's voltage instead, with
-each model current mapped onto H through the transistor row's own pairs of
-current and voltage, the largest miss is 9.77% of a 294 mV swing at tt,
-9.21% at ss_cold and 10.49% at ff_hot, at pixel 13 or 14, where the
-model's current is about 2.6 times the transistors' (``review/h_voltage.tcl``
-of the model's review, run on the runs above).
-On the logarithm of the current the misses are 12.2%, 12.4% and 13.2%. One
-lambda a range cannot follow the tail, whose space constant falls with the
-current in the bright range, so use the model for the bar and its first
-few pixels outside, not for the dark tail's absolute level.
+linear low-pass of the injected ones. The bench also prints h_error_pct,
+which gates nothing: the same comparison on H's voltage, with each model
+current placed on the transistor row's own curve of H against the
+logarithm of its vertical current. It reads 9.77% of a 294 mV swing at tt,
+and the same comparison read 9.21% at ss_cold and 10.49% at ff_hot (runs
+of bb90867 above), at pixel 13 or 14, where the model's current is about
+2.6 times the transistors'. One lambda a range cannot follow the tail,
+whose space constant falls with the current in the bright range, so use
+the model for the bar and its first few pixels outside, not for the dark
+tail's absolute level.
 
 The figure follows the pixel by construction. A slip inside the pixel
 (Ms at L = 8 um in both the schematic and the layout, which LVS passes) moves

@@ -137,7 +137,18 @@ proc profile::parameters {blocks} {
     return $parameters
 }
 
-# Lines of the transistor row: the bright bar, its vertical currents printed
+# Name of a pixel's H node in the row deck
+#
+# The first pixel of a slice and pixels 49 and 50 have H on a net of the
+# row itself, the others on a net inside their slice.
+proc profile::h_node {view pixel} {
+    if {$pixel > 48 || ($pixel - 1) % 8 == 0} {
+        return xrow.h$pixel
+    }
+    return [rownames::node $view xrow $pixel h]
+}
+
+# Lines of the transistor row: the bright bar, its vertical currents and H printed
 proc profile::row_deck {header} {
     variable ranges
     variable row_code
@@ -151,7 +162,8 @@ proc profile::row_deck {header} {
             lappend units "abs($unit\[id\])"
         }
         lappend control "let vertical$pixel = [join $units { + }]" \
-            "echo \"vertical $pixel \$&vertical$pixel\""
+            "echo \"vertical $pixel \$&vertical$pixel\"" \
+            "echo \"node $pixel \$&v([h_node $view $pixel])\""
     }
     set currents [rowbench::currents bar [dict get $setting lit] [dict get $setting unlit] 50]
     return [rowbench::deck "Transistor row, bright bar" $header $currents $setting \
@@ -215,6 +227,58 @@ proc profile::verticals {log scale} {
         lappend profile [dict get $result $pixel]
     }
     return $profile
+}
+
+# H voltage of each pixel from a log, in pixel order
+proc profile::nodes {log} {
+    variable pixels
+    set result [dict create]
+    foreach {- pixel value} [regexp -all -inline -line {^node (\d+) (\S+)$} $log] {
+        if {![string is double -strict $value]} {
+            error "pixel $pixel has an H voltage that is not a number: $value"
+        }
+        dict set result $pixel $value
+    }
+    set voltages {}
+    for {set pixel 1} {$pixel <= $pixels} {incr pixel} {
+        if {![dict exists $result $pixel]} {
+            error "the log has no H voltage for pixel $pixel"
+        }
+        lappend voltages [dict get $result $pixel]
+    }
+    return $voltages
+}
+
+# Model currents as H voltages, through the transistor row's own pairs
+#
+# Each model current is placed on the transistors' curve of H against the
+# logarithm of the vertical current, straight between neighbouring pairs
+# and extended from the end pairs.
+proc profile::as_voltages {currents voltages model} {
+    set pairs {}
+    foreach current $currents voltage $voltages {
+        if {$current <= 0} {
+            error "a vertical current of $current has no logarithm"
+        }
+        lappend pairs [list [expr {log($current)}] $voltage]
+    }
+    set pairs [lsort -real -index 0 $pairs]
+    set last [expr {[llength $pairs] - 2}]
+    set result {}
+    foreach value $model {
+        if {$value <= 0} {
+            error "a model current of $value has no logarithm"
+        }
+        set x [expr {log($value)}]
+        set index 0
+        while {$index < $last && $x > [lindex $pairs $index+1 0]} {
+            incr index
+        }
+        lassign [lindex $pairs $index] x0 y0
+        lassign [lindex $pairs $index+1] x1 y1
+        lappend result [expr {$x1 == $x0 ? $y0 : $y0 + ($y1 - $y0) * ($x - $x0) / ($x1 - $x0)}]
+    }
+    return $result
 }
 
 # Largest difference of two profiles as a share of the reference's swing, in %
@@ -283,6 +347,10 @@ proc profile::main {} {
             [lindex $model $pixel-1]]
     }
     puts "error_pct = [format %.3f [error_pct $transistor $model]]"
+
+    # Show the same comparison on H's voltage, which gates nothing
+    set voltages [nodes $row]
+    puts "h_error_pct = [format %.3f [error_pct $voltages [as_voltages $transistor $voltages $model]]]"
     rowbench::report_cpu
 }
 

@@ -130,6 +130,45 @@ test verticals-4 {a pixel printed twice is an error} -body {
     profile::verticals "vertical 3 1\nvertical 3 2\n" 1
 } -returnCodes error -match glob -result {*printed twice*}
 
+# H voltages
+
+test nodes-1 {the H voltages come in pixel order} {
+    set text ""
+    for {set pixel 50} {$pixel >= 1} {incr pixel -1} {
+        append text "node $pixel [expr {1.0 + $pixel / 100.0}]\n"
+    }
+    set voltages [profile::nodes $text]
+    list [llength $voltages] [lindex $voltages 0] [lindex $voltages end]
+} {50 1.01 1.5}
+
+test nodes-2 {a missing or garbled voltage is an error} -body {
+    profile::nodes "node 1 1.2x\n"
+} -returnCodes error -match glob -result {*not a number*}
+
+test nodes-3 {a missing pixel is an error} -body {
+    profile::nodes "node 1 1.2\n"
+} -returnCodes error -match glob -result {*no H voltage for pixel 2*}
+
+test voltages-1 {a current between two pairs lands on the line in its logarithm} {
+    set result {}
+    foreach value [profile::as_voltages {1e-9 1e-11 1e-10} {1.5 1.3 1.4} {1e-10 3.1623e-11 1e-9}] {
+        lappend result [format %.3f $value]
+    }
+    set result
+} {1.400 1.350 1.500}
+
+test voltages-2 {currents beyond the ends follow the end pairs} {
+    set result {}
+    foreach value [profile::as_voltages {1e-11 1e-10 1e-9} {1.3 1.4 1.5} {1e-12 1e-8}] {
+        lappend result [format %.3f $value]
+    }
+    set result
+} {1.200 1.600}
+
+test voltages-3 {a current that is not positive is an error} -body {
+    profile::as_voltages {1e-11 1e-10} {1.3 1.4} {0}
+} -returnCodes error -match glob -result {*no logarithm*}
+
 # Error against the swing
 
 test error-1 {largest difference over the reference's swing} {
