@@ -39,24 +39,58 @@ proc flow::settings {text names} {
 }
 
 # Count the violations left by the last detailed route in its metrics
+#
+# Nets that still break the antenna rule count as violations too.
 proc flow::route_violations {text} {
     if {![string match "*\}" [string trim $text]] || [catch {json::json2dict $text} metrics]} {
         error "garbled route metrics"
     }
-    set key detailedroute__route__drc_errors
-    if {![dict exists $metrics $key]} {
-        error "the route metrics have no $key"
+    set total 0
+    foreach key {detailedroute__route__drc_errors detailedroute__antenna__violating__nets} {
+        if {![dict exists $metrics $key]} {
+            error "the route metrics have no $key"
+        }
+        set value [dict get $metrics $key]
+        if {![string is digit -strict $value]} {
+            error "garbled $key '$value'"
+        }
+        incr total [scan $value %d]
     }
-    set value [dict get $metrics $key]
-    if {![string is digit -strict $value]} {
-        error "garbled $key '$value'"
+    return $total
+}
+
+# Check that a Liberty's conditions suit its corner
+#
+# The slow Liberty must sit at or below the lowest supply, 1.62 V, and the
+# fast one at the kit's highest, 1.95 V, since the kit has none at 1.98 V.
+proc flow::check_corner {corner liberty} {
+    variable number
+    set text [read_report $liberty]
+    set conditions {}
+    foreach name {nom_voltage nom_temperature} {
+        if {![regexp -line "^\\s*$name\\s*:\\s*(\\S+?)\\s*;" $text -> value] || ![regexp $number $value]} {
+            error "the $corner Liberty [file tail $liberty] gives no $name"
+        }
+        lappend conditions [expr {double($value)}]
     }
-    return [scan $value %d]
+    lassign $conditions voltage temperature
+    switch $corner {
+        slow {set suits [expr {$voltage <= 1.62}]}
+        fast {set suits [expr {$voltage >= 1.95}]}
+        default {error "unknown corner $corner"}
+    }
+    if {!$suits} {
+        error "the $corner Liberty [file tail $liberty] is at $voltage V, which does not suit the $corner corner"
+    }
+    return $conditions
 }
 
 # Take the worse of the setup and hold slack that OpenSTA reports
 proc flow::worst_slack {text} {
     variable number
+    if {[regexp -line {^Warning: There (are|is) \d+ .*$} $text line]} {
+        error "OpenSTA's setup check found gaps in the constraints: $line"
+    }
     set worst {}
     foreach kind {max min} {
         set matches [regexp -all -inline -line "^worst slack $kind (.*)$" $text]
@@ -150,7 +184,10 @@ proc flow::main {} {
         if {[llength $libraries] != 1} {
             error "the $corner corner has [llength $libraries] Liberty files, not one"
         }
-        dict set slack $corner [time_corner $folder $corner [lindex $libraries 0]]
+        set liberty [lindex $libraries 0]
+        lassign [check_corner $corner $liberty] voltage temperature
+        puts "logic_flow: the $corner corner's Liberty is at $voltage V and $temperature C"
+        dict set slack $corner [time_corner $folder $corner $liberty]
     }
 
     puts "route_violations = $violations"

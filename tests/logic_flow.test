@@ -128,4 +128,55 @@ test require-missing {fails on a tool that is not installed} -body {
     logic::require no_such_router_here
 } -returnCodes error -result "no_such_router_here is not on the PATH"
 
+# Timing of a known layout and the Liberty of each corner
+
+set kit [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+set libraries [file join $kit sky130A libs.ref sky130_fd_sc_hd lib]
+set slow_liberty [file join $libraries sky130_fd_sc_hd__ss_100C_1v60.lib]
+set fast_liberty [file join $libraries sky130_fd_sc_hd__ff_n40C_1v95.lib]
+
+# Copy the two-flop layout into a scratch run folder
+proc scratch_run {} {
+    set folder [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] \
+        logic_flow_two_flops_[pid]]
+    file delete -force $folder
+    file mkdir $folder
+    file copy [file join $::cases flow_two_flops results] $folder
+    return $folder
+}
+
+# Antenna violations left by the route
+test route-antenna {counts nets that still break the antenna rule} -body {
+    flow::route_violations [flow::read_report [file join $cases flow_route_antenna.json]]
+} -result 2
+
+# Timing reports with unconstrained endpoints
+test slack-unconstrained {fails when OpenSTA found unconstrained endpoints} -body {
+    flow::worst_slack [flow::read_report [file join $cases flow_sta_unconstrained.txt]]
+} -returnCodes error -match glob -result "*gaps in the constraints*set_output_delay*"
+
+# Each corner timed with its own Liberty
+test corner-two-flops {gives each corner's own hold slack on a known layout} -setup {
+    set folder [scratch_run]
+} -body {
+    set slow [flow::time_corner $folder slow $slow_liberty]
+    set fast [flow::time_corner $folder fast $fast_liberty]
+    list [format %.4f $slow] [format %.4f $fast]
+} -cleanup {
+    file delete -force $folder
+} -output "*timing the fast corner*" -match glob -result {-0.1874 -0.2359}
+
+# Liberty conditions against the corner names
+test corner-conditions {rejects a fast Liberty named as the slow corner} -body {
+    flow::check_corner slow $fast_liberty
+} -returnCodes error -match glob -result "*slow*1.95*"
+
+test corner-conditions-2 {the kit's slow and fast Liberty suit their corners} -body {
+    list [flow::check_corner slow $slow_liberty] [flow::check_corner fast $fast_liberty]
+} -result {{1.6 100.0} {1.95 -40.0}}
+
+test corner-conditions-3 {a Liberty without its conditions is an error} -body {
+    flow::check_corner slow [file join $cases flow_route_clean.json]
+} -returnCodes error -match glob -result {*gives no nom_voltage*}
+
 cleanupTests
