@@ -181,7 +181,7 @@ ff_n40C_1v95, the fastest that the kit gives, so the fast corner is timed
 at 1.95 V and not at the specification's 1.98 V. The worst slack at every
 corner is hold, and it falls as the supply rises: 0.215, 0.164 and
 0.104 ns with ff_n40C_1v65, 1v76 and 1v95 on the routed netlist of
-logic_flow at 7f1b0c0's tree, each Liberty alone (0.875 ns with
+logic_flow on 5bfed87, each Liberty alone (0.875 ns with
 ss_n40C_1v60). The bench fails when a Liberty's own conditions do not suit
 its corner, when OpenSTA finds an unconstrained path, and on antenna
 violations left after routing.
