@@ -114,40 +114,44 @@ proc scenes::page {corners results run} {
         [dict get $run provenance] with the parameters of the model_profile runs in\
         build/model/profile, and took [format %.0f [dict get $run cpu]] CPU seconds of\
         model runs. Each corner and range first searches its code without\
-        mismatch, as above, and every scene is then solved at that code. A bar is\
+        mismatch, as above, and every scene is then solved at that code and at\
+        the next, which nearly every mismatch draw stores. A bar is\
         lit on pixels first to last of an unlit row and a gap is unlit in a lit\
         row, at the range's lit and unlit levels with the dark current on every\
         pixel. Widths run from 1 to [dict get $run widths] pixels at every place in the\
         row. A boundary lies between each lit and unlit neighbour, so a scene that\
         touches the end of the row has one. A scene fails when a boundary has no\
         firing pixel within one pixel (missed) or a pixel fires more than one\
-        pixel from every boundary (false)."] ""
+        pixel from every boundary (false). A boundary error of 50 pixels means\
+        that no pixel fired."] ""
 
     # Summary
     set rows {}
     set failures {}
     dict for {corner ranges} $results {
-        dict for {range result} $ranges {
-            set scored [dict get $result scenes]
-            foreach kind $kinds {
-                set count 0
-                set failed 0
-                set worst 0
-                set most 0
-                dict for {tag scene} $scored {
-                    if {[dict get $scene kind] ne $kind} {
-                        continue
+        dict for {range codes} $ranges {
+            set nominal [lindex [dict keys $codes] 0]
+            dict for {code scored} $codes {
+                set when [expr {$code == $nominal ? "$code (stored)" : $code}]
+                foreach kind $kinds {
+                    set count 0
+                    set failed 0
+                    set worst 0
+                    set most 0
+                    dict for {tag scene} $scored {
+                        if {[dict get $scene kind] ne $kind} {
+                            continue
+                        }
+                        incr count
+                        incr failed [expr {![dict get $scene correct]}]
+                        set worst [expr {max($worst, [dict get $scene boundary_error_px])}]
+                        set most [expr {max($most, [dict get $scene false_px])}]
                     }
-                    incr count
-                    incr failed [expr {![dict get $scene correct]}]
-                    set worst [expr {max($worst, [dict get $scene boundary_error_px])}]
-                    set most [expr {max($most, [dict get $scene false_px])}]
+                    lappend rows [list $corner $range $when $kind $count $failed [format %g $worst] $most]
                 }
-                lappend rows [list $corner $range [dict get $result code] $kind $count $failed \
-                    [format %g $worst] $most]
-            }
-            foreach group [failing $scored] {
-                lappend failures [list $corner $range {*}$group]
+                foreach group [failing $scored] {
+                    lappend failures [list $corner $range $code {*}$group]
+                }
             }
         }
     }
@@ -155,7 +159,7 @@ proc scenes::page {corners results run} {
         "Most false pixels"} $rows] ""
     if {[llength $failures]} {
         lappend lines [$wrap "The failing scenes, by the first pixel of the bar or gap, were:"] "" \
-            [$table {Corner Range Kind Width Failure "First pixels"} $failures] ""
+            [$table {Corner Range Code Kind Width Failure "First pixels"} $failures] ""
     } else {
         lappend lines [$wrap "No scene failed."] ""
     }
@@ -191,7 +195,7 @@ proc scenes::main {argv} {
         dict set corners $corner [modelrow::parameters $log]
     }
 
-    # Search each range without mismatch, then solve every scene at its code
+    # Search each range without mismatch, then solve every scene at its code and the next
     set catalogue [catalogue $widths]
     set results [dict create]
     set cpu 0.0
@@ -204,28 +208,32 @@ proc scenes::main {argv} {
                 [modelrow::search_states "" $range {}]] solved seconds
             set cpu [expr {$cpu + $seconds}]
             set search [modelrow::search_result "" $solved]
-            set code [dict get $search code]
-            puts "$corner $range: fire counts [dict get $search counts], code $code\
+            set nominal [dict get $search code]
+            puts "$corner $range: fire counts [dict get $search counts], code $nominal\
                 [expr {[dict get $search failed] ? "(failed search)" : ""}]"
-            set states {}
-            dict for {tag scene} $catalogue {
-                dict with scene {
-                    lappend states $tag [dict create currents [currents $kind $width $first $range] code $code]
+            set codes [lsort -integer -unique [list $nominal [expr {min($nominal + 1, $::modelrow::last_code)}]]]
+            foreach code $codes {
+                set states {}
+                dict for {tag scene} $catalogue {
+                    dict with scene {
+                        lappend states $tag [dict create currents [currents $kind $width $first $range] code $code]
+                    }
                 }
+                lassign [modelrow::solve $dir ${range}_scenes_code$code $osdi $parameters $range $states] \
+                    solved seconds
+                set cpu [expr {$cpu + $seconds}]
+                set scored [dict create]
+                set failed 0
+                foreach {tag state} $states {
+                    set figures [modelrow::score [dict get $solved $tag] \
+                        [modelrow::boundaries [dict get $state currents]]]
+                    dict set scored $tag [dict merge [dict get $catalogue $tag] $figures]
+                    incr failed [expr {![dict get $figures correct]}]
+                }
+                puts "$corner $range code $code: [dict size $scored] scenes, $failed failed"
+                flush stdout
+                dict set results $corner $range $code $scored
             }
-            lassign [modelrow::solve $dir ${range}_scenes $osdi $parameters $range $states] solved seconds
-            set cpu [expr {$cpu + $seconds}]
-            set scored [dict create]
-            set failed 0
-            foreach {tag state} $states {
-                set figures [modelrow::score [dict get $solved $tag] \
-                    [modelrow::boundaries [dict get $state currents]]]
-                dict set scored $tag [dict merge [dict get $catalogue $tag] $figures]
-                incr failed [expr {![dict get $figures correct]}]
-            }
-            puts "$corner $range: [dict size $scored] scenes, $failed failed"
-            flush stdout
-            dict set results $corner $range [dict create code $code search $search scenes $scored]
         }
     }
 

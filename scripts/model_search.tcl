@@ -166,9 +166,10 @@ proc search::page {corners results run} {
         [dict get $run provenance], with the standard normal draws of seed\
         [dict get $run seed]. Draw k is the same die at every corner and in both ranges,\
         its errors scaled by the sigmas and correlations of that corner and range.\
-        The model runs took [format %.0f [dict get $run cpu]] CPU seconds, and the\
-        ngspice runs of the transistor blocks that they read\
-        [format %.0f [tcl::mathop::+ {*}[lmap {corner setting} $corners {dict get $setting cpu}]]]."] ""
+        The model runs took [format %.0f [dict get $run cpu]] CPU seconds. The\
+        transistor runs of model_profile and model_mismatch whose logs they read\
+        took [format %.0f [tcl::mathop::+ {*}[lmap {corner setting} $corners {dict get $setting cpu}]]]\
+        CPU seconds of ngspice at the three corners."] ""
 
     # Parameters
     set rows {}
