@@ -115,7 +115,8 @@ proc scenes::page {corners results run} {
         build/model/profile, and took [format %.0f [dict get $run cpu]] CPU seconds of\
         model runs. Each corner and range first searches its code without\
         mismatch, as above, and every scene is then solved at that code and at\
-        the next, which nearly every mismatch draw stores. A bar is\
+        the next, to cover the draws whose mismatch raises the search by one\
+        step. A bar is\
         lit on pixels first to last of an unlit row and a gap is unlit in a lit\
         row, at the range's lit and unlit levels with the dark current on every\
         pixel. Widths run from 1 to [dict get $run widths] pixels at every place in the\
@@ -132,7 +133,7 @@ proc scenes::page {corners results run} {
         dict for {range codes} $ranges {
             set nominal [lindex [dict keys $codes] 0]
             dict for {code scored} $codes {
-                set when [expr {$code == $nominal ? "$code (stored)" : $code}]
+                set when [expr {$code == $nominal ? "$code (nominal)" : $code}]
                 foreach kind $kinds {
                     set count 0
                     set failed 0
