@@ -333,7 +333,8 @@ proc modelrow::search_result {prefix solved} {
 # Text of a file with one section between its markers replaced
 #
 # A section is held between the lines ".. begin NAME" and ".. end NAME",
-# each exactly once and in that order.
+# each exactly once and in that order. A blank line closes the section,
+# because a comment straight after a table or paragraph is read as part of it.
 proc modelrow::replace_section {text name section} {
     set begin ".. begin $name"
     set end ".. end $name"
@@ -346,7 +347,7 @@ proc modelrow::replace_section {text name section} {
     if {$last < $first} {
         error "\"$end\" comes before \"$begin\""
     }
-    return [join [concat [lrange $lines 0 $first] [split [string trimright $section \n] \n] \
+    return [join [concat [lrange $lines 0 $first] [split [string trimright $section \n] \n] {{}} \
         [lrange $lines $last end]] \n]
 }
 

@@ -196,7 +196,7 @@ test levels-6 {a state that was not asked for is an error} -body {
 
 test section-1 {only the text between the markers is replaced} {
     modelrow::replace_section "head\n.. begin x\nold\n.. end x\ntail" x "new\nlines\n"
-} "head\n.. begin x\nnew\nlines\n.. end x\ntail"
+} "head\n.. begin x\nnew\nlines\n\n.. end x\ntail"
 
 test section-2 {missing markers are an error} -body {
     modelrow::replace_section "head\n.. begin x\n" x new
