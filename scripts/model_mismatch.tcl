@@ -5,9 +5,9 @@ source [file join [file dirname [file normalize [info script]]] model_profile.tc
 namespace eval mismatch {
     # Pixels of each range in one run, each drawing its own sample
     #
-    # Every mismatched instance takes its own copy of the kit's models, and
-    # beyond about three pixels a range the operating point needs gmin
-    # stepping, so a run holds few pixels and the samples make up the count.
+    # Beyond about three pixels a range the operating point needs gmin
+    # stepping, and 40 a range took 270 s and 2.7 GB at tt, so a run holds
+    # three and the samples make up the count.
     variable pixels 3
 
     # Light of each range in A, the search's lit level
@@ -201,7 +201,6 @@ proc mismatch::spread {pixels} {
 }
 
 proc mismatch::main {} {
-    set dir [rowbench::env SIGNOFF_DIR]
     set header [rowbench::slurp [rowbench::env SIGNOFF_HEADER]]
     set cells [rownames::unique [rowbench::slurp [rowbench::env SIGNOFF_NETLIST]]]
     set log [rowbench::simulate copies [deck $header $cells]]
