@@ -335,3 +335,88 @@ at 61.4 ms for code 1; the trip from below at ff_hot, 37.0 ms for a pixel
 times (526 and 34 ms); the same-draw check; and the limits files against
 the locked copies.
 
+
+Review of the row model
+-----------------------
+
+The Verilog-A row model, its bench model_profile, its tests and its planted
+fault were reviewed against the specification by a reviewer who had no part
+in them. It ran model_profile at the three corners and on patched copies at
+tt, and mutated the model against its tests. It did not run the row
+benches or signoff's own fault check.
+
+======  ==========================================================  ========  =================================================  ==========================================
+Case    Failing case                                                Severity  Fix                                                Test or run that covers it
+======  ==========================================================  ========  =================================================  ==========================================
+F1      The planted slip moved to slice 1 or slice 6 (h1 h1, h41    serious   A tcltest of the row's chain: every slice's HR     tests/model_profile.test row-1, which
+        h41) leaves model_profile at 1.774% at tt, and no pixel               is the next one's HL, pixels 49 and 50 end it.     fails under the planted fault and under
+        moves by more than 0.12%; nothing else checks the chain.                                                                 both slips.
+F2      The comparison half of the model never enters the figure,   serious   Tests with unequal gains, each floor, each TRIM    tests/model_profile.test compare-1 to
+        and every test passed with gain_iso and gain_h swapped,               bit and each gain error; the comparison itself     compare-4; make model-search and
+        gain_smt dropped, the floors swapped or TRIM bit 3 halved.            is exercised by the model records.                 make model-scenes (doc/model_records.rst).
+F3      B of the block deck floated (1.297, 0.312, 0.988 and        minor     The source drives each pixel's B node.             tests/model_profile.test deck-1;
+        0.554 V at tt) where the comment said 0.75 V: floor_bright            floor_bright is now 56.7 pA at tt.                 doc/model.rst from bb90867.
+        read 58.1 pA against 56.7 with B held.
+F4      The block run's log was never checked for the transient     minor     block_currents refuses a log with the fallback.    tests/model_profile.test blocks-8.
+        fallback.
+F5      lambda_bright scaled by 0.7 or 1.5 still passes (6.8% and   minor     None: the limit is the specification's.            doc/model.rst states what the figure
+        8.3%); only 0.5 and 2 fail.                                                                                              does not see.
+F6      Taken on H's voltage, the model misses by 9.77% at tt,      serious   The figure stays on the vertical currents, which   model_profile prints h_error_pct, which
+        9.21% at ss_cold and 10.49% at ff_hot, at pixel 13 or 14    if H's    the diffusor makes a linear low-pass and which     gates nothing; doc/model.rst.
+        of the dark tail (12.2% to 13.2% on log current).           voltage   the row's wording allows. The H reading is
+                                                                    is meant  printed and documented, with the tail's limit.
+F7      A lateral length slip (Ms at L = 8 um in the schematic and  none      None: the model follows the pixel by design.       doc/model.rst, from a patched copy of
+        the layout) passes LVS and moves lambda_bright to 0.658,                                                                 bb90867.
+        and model_profile stays at 1.47%.
+F8      The copy gains are read in the bright range and used in     minor     Stated in doc/model.rst and doc/model_records.rst  doc/model.rst.
+        the dim range, where gain_smt is 0.988 (tt) to 0.973                  as a limit of the dim records.
+        (ff_hot): up to 0.44 of a trim step.
+F9      The dim range's profile is never compared.                  none      None: the row is the bright range's.               none.
+F10     row50_model offers no way to set a pixel's gain errors.     minor     The records write their own row with each          tests/model_row.test.
+                                                                              pixel's errors (scripts/model_row.tcl).
+F11     The model tests' deck lacked one thread, and model-4 would  minor     Both added.                                        tests/model_profile.test.
+        pass on an empty EDGE list.
+======  ==========================================================  ========  =================================================  ==========================================
+
+The reviewer found sound: the documented parameters and figures, which it
+reproduced; the model's equations against the pixel's schematic (injection
+sign, the lateral to the right, I_smt from the pixel's own vertical
+current, the trim direction, EDGE without inversion, RANGE choosing the
+bright floor); OpenVAF constructs, all continuous-time; a missing unit or
+device in the transistor row failing the bench; and TRIM not reaching H.
+
+Review of the controller's flow
+-------------------------------
+
+The flow script, its constraints, the bench logic_flow, its tests and the
+logic's planted fault were reviewed against the specification by a
+reviewer who had no part in them. It ran the bench once and timed its
+routed netlist again with other Libertys, derates and constraints, ran the
+reset test and a 400,000-cycle lockstep of the RTL against the routed
+netlist, and ran logic_bench on the patched copy. It did not run signoff's
+own fault check, the kit's DRC on the controller's GDS or RC corners.
+
+======  ==========================================================  ========  =================================================  ==========================================
+Case    Failing case                                                Severity  Fix                                                Test or run that covers it
+======  ==========================================================  ========  =================================================  ==========================================
+G1      Every flow test still passed with the fast corner timed     serious   A committed two-flop layout whose slack at each    tests/logic_flow.test corner-two-flops
+        by the slow Liberty, with both Libertys loaded, with the              corner is known (-0.1874 ns slow, -0.2359 ns       (needs OpenSTA).
+        derate deleted or with its directions swapped.                        fast).
+G2      A route with 0 DRC errors and 2 nets that break the         minor     Antenna nets count as violations.                  tests/logic_flow.test route-antenna.
+        antenna rule read 0 violations.
+G3      With set_output_delay deleted, OpenSTA listed 20            minor     The bench fails on any of OpenSTA's "There are N"  tests/logic_flow.test
+        unconstrained endpoints and the slack was still read.                 warnings.                                          slack-unconstrained.
+G4      With SLOW and FAST swapped in flow/config.mk the bench      minor     Each Liberty's nom_voltage must suit its corner    tests/logic_flow.test corner-conditions
+        printed the two slacks under each other's names.                      (slow at 1.62 V or below, fast at 1.95 V or        1 to 3.
+                                                                              above), and the bench prints both conditions.
+G5      The fast Liberty stops at 1.95 V, below the                 minor     Stated in the README with the hold slack at 1.65,  README; ``signoff sim signoff/akeril.toml
+        specification's 1.98 V.                                               1.76 and 1.95 V (0.215, 0.164, 0.104 ns).          logic_flow`` on 5bfed87.
+======  ==========================================================  ========  =================================================  ==========================================
+
+The reviewer found sound: one Liberty a corner, the 5% derate on cells
+and nets in every SDC of the flow, reports that cannot be stale, the
+constraints (no false path, no case analysis, a clean setup check), the
+routed netlist against the RTL (no unknown output after reset, no
+mismatch in the lockstep run), the README's account of the 147 repair
+buffers, and the planted fault, which fails logic_bench in 29 checks, each
+a stored code one below the right one.
