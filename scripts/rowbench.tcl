@@ -170,7 +170,7 @@ proc rowbench::pulse {start stop} {
 # The first quiet code plus one is stored, at most the last code. A code
 # whose operating point was not found (unsolved) is not quiet: at a quiet
 # code every B rests on its lower clamp, which converges at once. A search
-# that reaches the last code without a quiet one has failed and stores the
+# that reaches the last code, quiet there or not, has failed and stores the
 # last code, as the logic does.
 proc rowbench::trim_rule {counts} {
     variable last_code
@@ -190,7 +190,7 @@ proc rowbench::trim_rule {counts} {
                 error "the search went on after quiet code $code"
             }
             set stored [expr {min($code + 1, $last_code)}]
-            return [dict create code $stored quiet $code failed 0]
+            return [dict create code $stored quiet $code failed [expr {$code == $last_code}]]
         }
         incr code
     }

@@ -120,9 +120,9 @@ test trim-rule-3 {quiet first at 14 stores 15} {
     dict get [rowbench::trim_rule [list {*}[lrepeat 14 2] 0]] code
 } 15
 
-test trim-rule-4 {quiet first at 15 saturates at 15} {
+test trim-rule-4 {quiet first at 15 stores 15 and fails, as the logic does} {
     rowbench::trim_rule [list {*}[lrepeat 15 1] 0]
-} {code 15 quiet 15 failed 0}
+} {code 15 quiet 15 failed 1}
 
 test trim-rule-5 {no quiet code up to 15 fails and stores 15} {
     rowbench::trim_rule [lrepeat 16 1]
