@@ -170,6 +170,16 @@ its bright-bar profile with the transistor row's:
 
     signoff sim signoff/akeril.toml model_profile --corner tt
 
+`make model-search` runs the trim search on the row model over 1000
+mismatch draws in each range and corner, with the parameters of the
+model_profile block runs and the copy sigmas measured on lone pixels with
+the kit's own mismatch (sweeps/model.toml). `make model-scenes` solves lit
+bars and dark gaps of 1 to 20 pixels at every place at the nominal code and
+the next. Both record DC model figures in doc/model_records.rst. On commit
+1f76c20 every draw flagged the bar correctly, while a 5-pixel bar at
+ss_cold (code 1) and a 1-pixel gap at code 2 failed. None of these
+failures has been run on the transistor row.
+
 The controller goes through the kit's stock OpenROAD flow (sky130hd, slow
 and fast Liberty, 5% derate) in the command bench logic_flow, which routes
 it and times the routed netlist with OpenSTA at each corner alone:
@@ -250,7 +260,7 @@ draws both and runs DRC, LVS and the extraction:
 | benches/ | ngspice decks, the Icarus benches in benches/logic, review cases in benches/cases |
 | scripts/ | measurements and bench runners (Tcl) |
 | signoff/ | the configurations of the whole IP (models) and the drawn slice (analog), the locked limits and the pending list; `make test` signs off every configuration here |
-| sweeps/ | configurations of the sweeps outside sign-off: the passive corners of `make crossings` and the whole IP on draws of `make system-draws` |
+| sweeps/ | configurations of the sweeps outside sign-off: the passive corners of `make crossings`, the whole IP on draws of `make system-draws` and the copies' mismatch of `make model-search` |
 | tests/ | tcltest suites, test inputs in tests/cases, planted faults in tests/faults |
 | doc/ | datasheet and its plots, design review, design failures, threshold window, layout, row model |
 
