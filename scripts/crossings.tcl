@@ -468,11 +468,12 @@ proc crossings::wrap {text {width 78}} {
 }
 
 # Where the netlists and layouts came from, as git sees the work tree
-proc crossings::source_of {} {
-    if {[catch {exec git rev-parse --short HEAD} commit]} {
+proc crossings::source_of {{folders {xschem layout signoff}}} {
+    variable root
+    if {[catch {exec git -C $root rev-parse --short HEAD} commit]} {
         return "an unknown commit"
     }
-    if {[catch {exec git status --porcelain -- xschem layout signoff} changes]} {
+    if {[catch {exec git -C $root status --porcelain -- {*}$folders} changes]} {
         return "commit $commit"
     }
     set changed [lmap line [split $changes \n] {string range $line 3 end}]

@@ -351,19 +351,17 @@ proc modelrow::replace_section {text name section} {
         [lrange $lines $last end]] \n]
 }
 
-# Commit of the work tree, with a note when the model or its scripts changed
-proc modelrow::source_of {} {
-    variable root
-    if {[catch {exec git -C $root rev-parse --short HEAD} commit]} {
-        return "an unknown commit"
+# Read -name value options over their defaults
+proc modelrow::options {defaults usage argv} {
+    if {[llength $argv] % 2} {
+        error $usage
     }
-    if {[catch {exec git -C $root status --porcelain -- model scripts sweeps signoff xschem layout} changes]} {
-        return "commit $commit"
+    set options $defaults
+    foreach {name value} $argv {
+        if {![dict exists $options $name]} {
+            error "unknown option $name\n$usage"
+        }
+        dict set options $name $value
     }
-    set changed [lmap line [split $changes \n] {string range $line 3 end}]
-    set changed [lsearch -all -inline -not -exact $changed ""]
-    if {![llength $changed]} {
-        return "commit $commit"
-    }
-    return "commit $commit with [join $changed {, }] changed in the work tree"
+    return $options
 }

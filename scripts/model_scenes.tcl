@@ -169,23 +169,15 @@ proc scenes::page {corners results run} {
 
 proc scenes::main {argv} {
     variable usage
-    set options [dict create -widths 20 -profiles build/model/profile -out build/model/scenes \
-        -page doc/model_records.rst]
-    if {[llength $argv] % 2} {
-        error $usage
-    }
-    foreach {name value} $argv {
-        if {![dict exists $options $name]} {
-            error "unknown option $name\n$usage"
-        }
-        dict set options $name $value
-    }
+    set options [modelrow::options [dict create -widths 20 -profiles build/model/profile -out build/model/scenes \
+        -page doc/model_records.rst] \
+        $usage $argv]
     set widths [dict get $options -widths]
     if {![string is integer -strict $widths] || $widths < 1 || $widths > $::modelrow::pixels - 1} {
         error "-widths takes 1 to [expr {$::modelrow::pixels - 1}]: $widths"
     }
     cd $::modelrow::root
-    set provenance [modelrow::source_of]
+    set provenance [crossings::source_of {model scripts sweeps signoff xschem layout}]
     set profiles [dict get $options -profiles]
     set out [dict get $options -out]
 

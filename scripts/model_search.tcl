@@ -258,17 +258,9 @@ proc search::page {corners results run} {
 proc search::main {argv} {
     variable usage
     variable seed
-    set options [dict create -draws 200 -samples 50 -batch 50 -profiles build/model/profile \
-        -mismatch build/model/mismatch -out build/model/search -page doc/model_records.rst]
-    if {[llength $argv] % 2} {
-        error $usage
-    }
-    foreach {name value} $argv {
-        if {![dict exists $options $name]} {
-            error "unknown option $name\n$usage"
-        }
-        dict set options $name $value
-    }
+    set options [modelrow::options [dict create -draws 200 -samples 50 -batch 50 -profiles build/model/profile \
+        -mismatch build/model/mismatch -out build/model/search -page doc/model_records.rst] \
+        $usage $argv]
     foreach name {-draws -samples -batch} {
         set value [dict get $options $name]
         if {![string is integer -strict $value] || $value < 1} {
@@ -277,7 +269,7 @@ proc search::main {argv} {
     }
     dict with options {}
     cd $::modelrow::root
-    set provenance [modelrow::source_of]
+    set provenance [crossings::source_of {model scripts sweeps signoff xschem layout}]
 
     # Read the parameters and the mismatch of each corner
     set corners [dict create]

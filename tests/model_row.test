@@ -247,4 +247,18 @@ test solve-4 {an error on a pixel outside the row stops the run} -body {
         [list a [dict create currents [lrepeat 50 1e-9] code 0 errors {51 {error_iso 0.1}}]]
 } -returnCodes error -match glob -result {*no such device*}
 
+# Options
+
+test options-1 {an option overrides its default and leaves the others} {
+    modelrow::options {-draws 200 -out build} usage {-draws 5}
+} {-draws 5 -out build}
+
+test options-2 {an unknown option is an error} -body {
+    modelrow::options {-draws 200} usage {-drawz 5}
+} -returnCodes error -match glob -result {unknown option -drawz*}
+
+test options-3 {an option without its value is an error} -body {
+    modelrow::options {-draws 200} usage {-draws}
+} -returnCodes error -result usage
+
 cleanupTests
