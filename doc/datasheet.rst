@@ -353,6 +353,12 @@ simulated:
      - extracted slice
      - CI 8923165
 
+The controller's slack is timed on the flow's routed netlist with the
+kit's ss_100C_1v60 Liberty (slow) and ff_n40C_1v95 (fast), each alone,
+with a 5% derate. The kit has no faster Liberty, so the fast corner stands
+at 1.95 V rather than 1.98 V. The worst slack is hold, and it shrinks as
+the supply rises (0.215, 0.164 and 0.104 ns at 1.65, 1.76 and 1.95 V).
+
 Rows judged after trim run at the code that the controller's own search
 stores on that draw. The whole-IP bench runs without mismatch in sign-off.
 ``make system-draws`` runs it on two draws at each corner outside CI, and on
@@ -409,6 +415,21 @@ difference is 1.77% of the swing, at pixel 20 (doc/model.rst).
 
 The drawn slice, rendered from its GDS by ``make layout-png``.
 
+Row model
+---------
+
+A Verilog-A row model (doc/model.rst) takes its parameters from block runs
+of the pixel and the bias generator at each corner and reproduces the
+transistor row's bright profile within the figures of model_profile above.
+It is a DC model with no noise and no time. On it, the trim search over
+1000 mismatch draws in each range and corner flagged the bar correctly on
+every draw, while two scenes failed: a 5-pixel bar at ss_cold at code 1
+and a 1-pixel dark gap at code 2 (``make model-search`` and ``make
+model-scenes`` on commit 1f76c20, doc/model_records.rst). Those scenes
+have not been run on the transistor row. On H's voltage, rather than the
+vertical currents that model_profile compares, the model misses the
+transistors by up to 10.5% of the swing in the dark tail.
+
 Power
 -----
 
@@ -431,6 +452,8 @@ Not measured
 
 The following have not been run or do not exist yet:
 
+- bars narrower than the specification's on the transistor row, and the
+  two failing scenes of the model records
 - the controller's routed layout in any simulation, because the whole-IP
   and quiescent benches use a plain Yosys mapping and the flow's layout is
   only routed and timed
