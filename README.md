@@ -26,8 +26,10 @@ search under uniform light and stored per range.
 ## Results
 
 The figures below come from one run of `.ci/run` on a fresh clone of commit
-8923165 (2026-12-21), which builds everything and runs `signoff run -j 8` on
-both configurations. Rows of `signoff/akeril.toml` run with six drawn
+0a696ff (2026-12-22), which builds everything and runs `signoff run -j 8` on
+both configurations. Both ended in SIGNOFF PASS: signoff/akeril.toml with
+all 22 rows met and its three planted faults caught, and
+signoff/slice8.toml with DRC, LVS, slice_edge and its planted fault. Rows of `signoff/akeril.toml` run with six drawn
 slices (pixels 1 to 48) and the drawn bias generator, extracted with their
 wiring capacitance, and with pixels 49 and 50, the stimulator and the logic
 from their schematics. signoff prints "met on the schematic" for them,
@@ -52,8 +54,8 @@ which CI prints.
 | logic_bench, logic_reset | 0, 0 | 0 failed checks, 0 unknown outputs | met |
 | slice_edge (drawn slice) | 0 px, 3 draws a corner | 0 in all 9 runs at the logic's code, extracted slice and bias generator; SIGNOFF PASS for signoff/slice8.toml | met |
 | electrode_residual (stretch) | 50 mV at 45 C | below 1e-13 mV | met |
-| model_profile | 10% of the swing at each corner | 1.77% (tt), 3.27% (ss_cold), 1.76% (ff_hot), from `signoff sim` runs on eec6668 before CI (doc/model.rst) | met |
-| logic_routed, logic_slack_slow, logic_slack_fast | 0 violations, 0 ns, 0 ns | 0 violations, 0.848 ns (slow), 0.104 ns (fast), worst of setup and hold, from `signoff sim signoff/akeril.toml logic_flow` on 328a3c3 before CI | met |
+| model_profile | 10% of the swing at each corner | 1.77% (tt), 3.27% (ss_cold), 1.76% (ff_hot), model against the extracted row (doc/model.rst) | met |
+| logic_routed, logic_slack_slow, logic_slack_fast | 0 violations, 0 ns, 0 ns | 0 violations, 0.848 ns (slow), 0.104 ns (fast), worst of setup and hold on the routed netlist | met |
 
 Four planted faults, each a patch that signoff applies to a copy, must
 turn a passing item into a failing one in every sign-off:
@@ -103,21 +105,23 @@ The cases come from `make pixel_mirror pixel_trip pixel_leak pixel_ratio
 trim_leak pixel_release` on the schematic (2026-12-21), and stim-short from
 the fresh-clone run. pixel_mirror stays listed (case_pixel_mirror).
 
-The whole of `.ci/run` took 62 minutes of wall time on 8 cores in that
-run, 47 of them in the sign-off of `signoff/akeril.toml` and 11 in that of
-`signoff/slice8.toml`, against an aim of 30 (listed as cpu_time). The row
-benches now run the logic's co-simulated search, 3 to 6.5 CPU minutes
-each, on every draw. The command benches alone took 337 CPU minutes, so a
-2-core machine would need about 3 hours. The CPU minutes of one run of each
-long bench were:
+The whole of `.ci/run` took 53.5 minutes of wall time on 8 cores in that
+run, about 43 of them in the sign-off of `signoff/akeril.toml` (40 in its
+rows, 3.4 in its faults) and 11 in that of `signoff/slice8.toml`, against
+an aim of 30 (listed as cpu_time). The row benches run the logic's
+co-simulated search on every draw. The command benches of
+`signoff/akeril.toml` alone took 258 CPU minutes, so a 2-core machine
+would need well over 2 hours. The CPU minutes of one run of each long bench
+were:
 
 | Bench | CPU minutes a run |
 |---|---|
-| system | 11.5 (tt), 10.3 (ss_cold), 10.0 (ff_hot) |
-| row_bright | 20.0 to 22.9 at tt (with the 10 C and 45 C searches), 8.2 to 10.7 elsewhere |
-| row_dim | 13.4 to 15.7 at tt, 5.4 to 7.4 elsewhere |
-| row_noise | 7.7 to 9.8 |
-| slice_step (drawn slice) | 4.3 to 7.8 |
+| system | 9.0 (tt), 8.1 (ss_cold), 7.9 (ff_hot) |
+| row_bright | 16.7 to 19.3 at tt (with the 10 C and 45 C searches), 7.4 to 9.4 elsewhere |
+| row_dim | 14.0 to 15.2 at tt, 6.1 to 7.6 elsewhere |
+| row_noise | 6.5 to 8.0 |
+| model_profile | 0.3 to 0.6 |
+| logic_flow | about 5 (one core) |
 
 ### Extracted slices in the row
 
