@@ -139,7 +139,7 @@ three cycles after it changes and must be held across at least one rising
 CLK edge. CAL and STIM are ignored while BUSY is high, and TRIM_LOAD acts
 only while BUSY is low.
 
-In the sign-off run of commit 8923165 (see Results) the search stored
+In the sign-off run of commit 0a696ff (see Results) the search stored
 code 2 in both ranges on every mismatch draw of the row benches, and code 1
 in the whole-IP bench, which runs without mismatch.
 
@@ -170,7 +170,7 @@ Results
 -------
 
 Every figure below was measured in one run of ``.ci/run`` on a fresh clone
-of commit 8923165 (CI 8923165 in the table), which runs
+of commit 0a696ff (CI 0a696ff in the table), which runs
 ``signoff run -j 8`` on both configurations. The View column says what was
 simulated:
 
@@ -201,157 +201,157 @@ simulated:
      - tt
      - 0, both ranges trimmed (code 1), both boundaries flagged, one pulse pair
      - extracted row
-     - CI 8923165
+     - CI 0a696ff
    * - function_corners
      - 0 failed parts
      - tt, ss_cold, ff_hot
      - 0 at each corner
      - extracted row
-     - CI 8923165
+     - CI 0a696ff
    * - bright_boundary
      - 1 px
      - tt, ss_cold, ff_hot, 3 draws each
      - 0 px in all 9 runs
      - extracted row
-     - CI 8923165
+     - CI 0a696ff
    * - bright_false
      - 0 px
      - tt, ss_cold, ff_hot, 3 draws each
      - 0 px in all 9 runs
      - extracted row
-     - CI 8923165
+     - CI 0a696ff
    * - dim_boundary
      - 1 px
      - tt, ss_cold, ff_hot, 3 draws each
      - 0 px in all 9 runs
      - extracted row
-     - CI 8923165
+     - CI 0a696ff
    * - dim_false
      - 0 px
      - tt, ss_cold, ff_hot, 3 draws each
      - 0 px in all 9 runs
      - extracted row
-     - CI 8923165
+     - CI 0a696ff
    * - noise_false
      - 2 px
      - tt, 2 draws
      - 0 px
      - extracted row
-     - CI 8923165
+     - CI 0a696ff
    * - noise_missed
      - 0
      - tt, 2 draws
      - 0
      - extracted row
-     - CI 8923165
+     - CI 0a696ff
    * - noise_false_corners (stretch)
      - 2 px
      - tt, ss_cold, ff_hot, 2 draws each
      - 0 px in all 6 runs
      - extracted row
-     - CI 8923165
+     - CI 0a696ff
    * - noise_missed_corners (stretch)
      - 0
      - tt, ss_cold, ff_hot, 2 draws each
      - 0 in all 6 runs
      - extracted row
-     - CI 8923165
+     - CI 0a696ff
    * - anodic_low
      - at least 1.71 mA
      - tt, ss_cold, ff_hot
      - every flat-top figure of both phases lies between 1.778 and 1.834 mA
      - schematic
-     - CI 8923165
+     - CI 0a696ff
    * - anodic_high
      - at most 1.89 mA
      - tt, ss_cold, ff_hot
      - as anodic_low
      - schematic
-     - CI 8923165
+     - CI 0a696ff
    * - cathodic_low
      - at least 1.71 mA
      - tt, ss_cold, ff_hot
      - as anodic_low
      - schematic
-     - CI 8923165
+     - CI 0a696ff
    * - cathodic_high
      - at most 1.89 mA
      - tt, ss_cold, ff_hot
      - as anodic_low
      - schematic
-     - CI 8923165
+     - CI 0a696ff
    * - charge_imbalance
      - 1%
      - tt, ss_cold, ff_hot
      - 0.243% at most
      - schematic
-     - CI 8923165
+     - CI 0a696ff
    * - dac_dnl
      - 0.5 LSB
      - tt, 30 draws
      - 0.133 LSB at most
      - schematic
-     - CI 8923165
+     - CI 0a696ff
    * - dac_inl
      - 1 LSB
      - tt, 30 draws
      - 0.140 LSB at most
      - schematic
-     - CI 8923165
+     - CI 0a696ff
    * - quiescent_power
      - 20 uW
      - tt
      - 7.55 uW
      - extracted row, controller as mapped kit gates
-     - CI 8923165
+     - CI 0a696ff
    * - electrode_residual (stretch)
      - 50 mV
      - tt, ss_cold, ff_hot, each at 45 C
      - below 1e-13 mV
      - schematic
-     - CI 8923165
+     - CI 0a696ff
    * - model_profile
      - 10% of the swing
      - tt, ss_cold, ff_hot
      - 1.77% (tt), 3.27% (ss_cold), 1.76% (ff_hot)
      - model against the extracted row
-     - signoff sim on eec6668 (doc/model.rst)
+     - CI 0a696ff (doc/model.rst)
    * - logic_bench
      - 0 failed checks
      - once
      - 0
      - model
-     - CI 8923165
+     - CI 0a696ff
    * - logic_reset
      - 0 unknown outputs
      - once
      - 0
      - model
-     - CI 8923165
+     - CI 0a696ff
    * - logic_routed
      - 0 violations
      - once
      - 0 violations
      - routed netlist of the flow
-     - signoff sim on 328a3c3
+     - CI 0a696ff
    * - logic_slack_slow
      - at least 0 ns
      - once
      - 0.848 ns, worst of setup and hold
      - routed netlist of the flow
-     - signoff sim on 328a3c3
+     - CI 0a696ff
    * - logic_slack_fast
      - at least 0 ns
      - once
      - 0.104 ns, worst of setup and hold
      - routed netlist of the flow
-     - signoff sim on 328a3c3
+     - CI 0a696ff
    * - slice_edge (signoff/slice8.toml)
      - 0 px
      - tt, ss_cold, ff_hot, 3 draws each
      - 0 px in all 9 runs
      - extracted slice
-     - CI 8923165
+     - CI 0a696ff
 
 The controller's slack is timed on the flow's routed netlist with the
 kit's ss_100C_1v60 Liberty (slow) and ff_n40C_1v95 (fast), each alone,
@@ -434,7 +434,7 @@ Power
 -----
 
 The quiescent power between pulses is 7.55 uW at tt (row quiescent_power,
-CI 8923165). It is the mean of V times I over every supply and reference
+CI 0a696ff). It is the mean of V times I over every supply and reference
 pin for 1 ms, in the bright range with 25 nA on every pixel and CLK
 running. That deck simulates the extracted row and the controller as
 Yosys-mapped kit gates at transistor level, and about 5.2 uW of the figure
