@@ -29,7 +29,11 @@ The figures below come from one run of `.ci/run` on a fresh clone of commit
 0a696ff (2026-12-22), which builds everything and runs `signoff run -j 8` on
 both configurations. Both ended in SIGNOFF PASS: signoff/akeril.toml with
 all 22 rows met and its three planted faults caught, and
-signoff/slice8.toml with DRC, LVS, slice_edge and its planted fault. Rows of `signoff/akeril.toml` run with six drawn
+signoff/slice8.toml with DRC, LVS, slice_edge and its planted fault. In
+the same clone, `signoff run --release` on each configuration then ended
+in SIGNOFF PASS as well. The two items left in `signoff/pending` are the
+project's own (the mirror's 1% design budget and CI's time), not rows of
+the specification. Rows of `signoff/akeril.toml` run with six drawn
 slices (pixels 1 to 48) and the drawn bias generator, extracted with their
 wiring capacitance, and with pixels 49 and 50, the stimulator and the logic
 from their schematics. signoff prints "met on the schematic" for them,
