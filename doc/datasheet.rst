@@ -172,8 +172,8 @@ Results
 Every figure below was measured in one run of ``.ci/run`` on a fresh clone
 of commit 0a696ff (CI 0a696ff in the table), which runs
 ``signoff run -j 8`` on both configurations. Both ended in SIGNOFF PASS,
-and ``signoff run --release`` on each then ended in SIGNOFF PASS too. The View column says what was
-simulated:
+and ``signoff run --release`` on each then ended in SIGNOFF PASS too.
+The View column says what was simulated:
 
 - extracted row: the six drawn slices and the drawn bias generator,
   extracted with their wiring capacitance, with pixels 49 and 50 from the
