@@ -9,7 +9,6 @@ namespace eval flow {
     variable number {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$}
 }
 
-
 # Read a whole report, failing if it is missing
 proc flow::read_report {path} {
     if {![file readable $path]} {

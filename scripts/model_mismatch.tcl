@@ -29,40 +29,28 @@ proc mismatch::deck {header cells} {
     variable pixels
     variable ranges
     set lines [list "* Copy mismatch of the pixel" $header $cells "vsupply vpwr 0 {vdd}" "vtrim trim 0 0"]
+    set control [list ".control" "set num_threads=1" "op"]
     dict for {range setting} $ranges {
-        set level [expr {[dict get $setting range] ? "{vdd}" : 0}]
-        set bias "vf_$range vg_$range va_$range vb_$range vfl_$range vbl_$range vbh_$range"
-        lappend lines "iref_$range vpwr iref_$range 10n" "vrange_$range range_$range 0 $level" \
-            "xbias_$range iref_$range range_$range $bias vpwr 0 vfgen"
+        lassign [profile::bias_lines $range $setting] bias bias_lines
+        lappend lines {*}$bias_lines
         set current [expr {[dict get $setting light] + $::rowbench::dark_current}]
         for {set pixel 1} {$pixel <= $pixels} {incr pixel} {
             set name ${range}_$pixel
             lappend lines "ipd_$name pd_$name 0 dc $current" \
                 "x$name pd_$name h_$name h_$name edge_$name trim trim trim trim $bias vpwr 0 pixel" \
                 "vhold_$name x$name.b 0 $::profile::trip"
+
+            # Print the copies of the pixel
+            lassign [profile::current_lines $name {iso injected vertical smoothed}] lets fields
+            lappend control {*}$lets "echo \"copy $range $pixel photo $current $fields\""
         }
     }
 
-    # Print the copies of every pixel and the probe's threshold shift
+    # Print the probe's threshold shift
     set pfet msky130_fd_pr__pfet_01v8
-    set mirror msky130_fd_pr__nfet_g5v0d10v5
-    lappend lines ".control" "set num_threads=1" "op"
-    dict for {range setting} $ranges {
-        for {set pixel 1} {$pixel <= $pixels} {incr pixel} {
-            set path "@m.x${range}_$pixel"
-            set values {}
-            foreach {label device} [list iso $path.xmp2.$pfet injected $path.xmp3.$pfet \
-                    vertical $path.xmv.$pfet smoothed $path.xmn2.$mirror] {
-                lappend lines "let $label = abs($device\[id\])"
-                lappend values "$label \$&$label"
-            }
-            lappend lines "echo \"copy $range $pixel photo [expr {[dict get $setting light] + \
-                $::rowbench::dark_current}] [join $values]\""
-        }
-    }
     variable probe
-    lappend lines "let shift = @m.xbright_$probe.xmp2.$pfet\[delvto\]" "echo \"probe_delvto = \$&shift\"" \
-        ".endc" ".end"
+    lappend lines {*}$control "let shift = @m.xbright_$probe.xmp2.$pfet\[delvto\]" \
+        "echo \"probe_delvto = \$&shift\"" ".endc" ".end"
     return [join $lines \n]
 }
 

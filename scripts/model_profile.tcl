@@ -23,6 +23,33 @@ namespace eval profile {
     variable pixels 50
 }
 
+# Lines of one range's bias generator, and the bias nets it drives
+proc profile::bias_lines {range setting} {
+    set level [expr {[dict get $setting range] ? "{vdd}" : 0}]
+    set bias "vf_$range vg_$range va_$range vb_$range vfl_$range vbl_$range vbh_$range"
+    set lines [list "iref_$range vpwr iref_$range 10n" "vrange_$range range_$range 0 $level" \
+        "xbias_$range iref_$range range_$range $bias vpwr 0 vfgen"]
+    return [list $bias $lines]
+}
+
+# Control lines that read a pixel's device currents, and the fields that print them
+#
+# Each current becomes a vector named after its label and the pixel's name.
+proc profile::current_lines {name labels} {
+    set devices [dict create \
+        iso xmp2.msky130_fd_pr__pfet_01v8 injected xmp3.msky130_fd_pr__pfet_01v8 \
+        lateral xms.msky130_fd_pr__pfet_01v8 vertical xmv.msky130_fd_pr__pfet_01v8 \
+        smoothed xmn2.msky130_fd_pr__nfet_g5v0d10v5 unit xmt0.msky130_fd_pr__nfet_g5v0d10v5 \
+        floor xmfl.msky130_fd_pr__nfet_01v8]
+    set lines {}
+    set fields {}
+    foreach label $labels {
+        lappend lines "let ${label}_$name = abs(@m.x$name.[dict get $devices $label]\[id\])"
+        lappend fields "$label \$&${label}_$name"
+    }
+    return [list $lines [join $fields]]
+}
+
 # Lines of the block deck: the bias generator and a pair of pixels per range
 #
 # The lit pixel's lateral joins it to the unlit one, whose own lateral is
@@ -33,40 +60,23 @@ proc profile::block_deck {header cells} {
     variable trip
     set lines [list "* Pixel and bias blocks for the row model" $header $cells \
         "vsupply vpwr 0 {vdd}" "vtrim trim 0 0"]
+    set control [list ".control" "set num_threads=1" "op"]
     dict for {range setting} $ranges {
-        set level [expr {[dict get $setting range] ? "{vdd}" : 0}]
-        set bias "vf_$range vg_$range va_$range vb_$range vfl_$range vbl_$range vbh_$range"
-        lappend lines "iref_$range vpwr iref_$range 10n" "vrange_$range range_$range 0 $level" \
-            "xbias_$range iref_$range range_$range $bias vpwr 0 vfgen"
-        foreach light {lit unlit} right [list h_unlit_$range h_unlit_$range] {
+        lassign [bias_lines $range $setting] bias bias_lines
+        lappend lines {*}$bias_lines
+        foreach light {lit unlit} {
             set name ${light}_$range
             set current [expr {[dict get $setting $light] + $::rowbench::dark_current}]
             lappend lines "ipd_$name pd_$name 0 dc $current" "vb_$name x$name.b 0 $trip" \
-                "x$name pd_$name h_$name $right edge_$name trim trim trim trim $bias vpwr 0 pixel"
-        }
-    }
+                "x$name pd_$name h_$name h_unlit_$range edge_$name trim trim trim trim $bias vpwr 0 pixel"
 
-    # Print the device currents of each pixel
-    set pfet msky130_fd_pr__pfet_01v8
-    set mirror msky130_fd_pr__nfet_g5v0d10v5
-    set nfet msky130_fd_pr__nfet_01v8
-    lappend lines ".control" "set num_threads=1" "op"
-    dict for {range setting} $ranges {
-        foreach light {lit unlit} {
-            set name ${light}_$range
-            set path "@m.x$name"
-            set values {}
-            foreach {label device} [list iso $path.xmp2.$pfet injected $path.xmp3.$pfet \
-                    lateral $path.xms.$pfet vertical $path.xmv.$pfet smoothed $path.xmn2.$mirror \
-                    unit $path.xmt0.$mirror floor $path.xmfl.$nfet] {
-                lappend lines "let ${label}_$name = abs($device\[id\])"
-                lappend values "$label \$&${label}_$name"
-            }
-            lappend lines "echo \"block $name photo [expr {[dict get $setting $light] + \
-                $::rowbench::dark_current}] [join $values]\""
+            # Print the device currents of the pixel
+            lassign [current_lines $name {iso injected lateral vertical smoothed unit floor}] \
+                lets fields
+            lappend control {*}$lets "echo \"block $name photo $current $fields\""
         }
     }
-    lappend lines ".endc" ".end"
+    lappend lines {*}$control ".endc" ".end"
     return [join $lines \n]
 }
 
@@ -155,7 +165,6 @@ proc profile::row_deck {header} {
     set setting [dict get $ranges bright]
     set view [dict get [rowbench::cells] view]
     set control {op}
-    set names {}
     for {set pixel 1} {$pixel <= 50} {incr pixel} {
         set units {}
         foreach unit [rownames::units $view xrow $pixel xmv] {
@@ -203,50 +212,40 @@ proc profile::model_deck {osdi parameters} {
     return [join $lines \n]
 }
 
+# Values of one kind printed for every pixel, as "KIND PIXEL VALUE", in pixel order
+proc profile::per_pixel {log kind what} {
+    variable pixels
+    set result [dict create]
+    foreach {- pixel value} [regexp -all -inline -line "^$kind (\\d+) (\\S+)\$" $log] {
+        if {![string is double -strict $value]} {
+            error "the $what of pixel $pixel is not a number: $value"
+        }
+        if {[dict exists $result $pixel]} {
+            error "pixel $pixel is printed twice"
+        }
+        dict set result $pixel $value
+    }
+    set values {}
+    for {set pixel 1} {$pixel <= $pixels} {incr pixel} {
+        if {![dict exists $result $pixel]} {
+            error "the log has no $what for pixel $pixel"
+        }
+        lappend values [dict get $result $pixel]
+    }
+    return $values
+}
+
 # Vertical current of each pixel from a log, in pixel order
 #
 # scale turns the printed value into amperes: 1 for the transistor row,
 # the model's g_unit for its pseudo-voltages.
 proc profile::verticals {log scale} {
-    variable pixels
-    set result [dict create]
-    foreach {- pixel value} [regexp -all -inline -line {^vertical (\d+) (\S+)$} $log] {
-        if {![string is double -strict $value]} {
-            error "pixel $pixel has a vertical current that is not a number: $value"
-        }
-        if {[dict exists $result $pixel]} {
-            error "pixel $pixel is printed twice"
-        }
-        dict set result $pixel [expr {$value * $scale}]
-    }
-    set profile {}
-    for {set pixel 1} {$pixel <= $pixels} {incr pixel} {
-        if {![dict exists $result $pixel]} {
-            error "the log has no vertical current for pixel $pixel"
-        }
-        lappend profile [dict get $result $pixel]
-    }
-    return $profile
+    lmap value [per_pixel $log vertical "vertical current"] {expr {$value * $scale}}
 }
 
 # H voltage of each pixel from a log, in pixel order
 proc profile::nodes {log} {
-    variable pixels
-    set result [dict create]
-    foreach {- pixel value} [regexp -all -inline -line {^node (\d+) (\S+)$} $log] {
-        if {![string is double -strict $value]} {
-            error "pixel $pixel has an H voltage that is not a number: $value"
-        }
-        dict set result $pixel $value
-    }
-    set voltages {}
-    for {set pixel 1} {$pixel <= $pixels} {incr pixel} {
-        if {![dict exists $result $pixel]} {
-            error "the log has no H voltage for pixel $pixel"
-        }
-        lappend voltages [dict get $result $pixel]
-    }
-    return $voltages
+    per_pixel $log node "H voltage"
 }
 
 # Model currents as H voltages, through the transistor row's own pairs
