@@ -110,7 +110,8 @@ trim_leak pixel_release` on the schematic (2026-12-21), and stim-short from
 the fresh-clone run. pixel_mirror stays listed (case_pixel_mirror).
 
 The whole of `.ci/run` took 53.5 minutes of wall time on 8 cores in that
-run, about 43 of them in the sign-off of `signoff/akeril.toml` (40 in its
+run (63.6 in a later fresh-clone run of 23e9136, whose figures were the
+same), about 43 of them in the sign-off of `signoff/akeril.toml` (40 in its
 rows, 3.4 in its faults) and 11 in that of `signoff/slice8.toml`, against
 an aim of 30 (listed as cpu_time). The row benches run the logic's
 co-simulated search on every draw. The command benches of
