@@ -438,8 +438,7 @@ The quiescent power between pulses is 7.55 uW at tt (row quiescent_power,
 CI 0a696ff). It is the mean of V times I over every supply and reference
 pin for 1 ms, in the bright range with 25 nA on every pixel and CLK
 running. That deck simulates the extracted row and the controller as
-Yosys-mapped kit gates at transistor level, and about 5.2 uW of the figure
-comes with the mapped controller (doc/failures.rst).
+Yosys-mapped kit gates at transistor level.
 
 Area
 ----

@@ -420,3 +420,17 @@ routed netlist against the RTL (no unknown output after reset, no
 mismatch in the lockstep run), the README's account of the 147 repair
 buffers, and the planted fault, which fails logic_bench in 29 checks, each
 a stored code one below the right one.
+
+Review of the released documents
+--------------------------------
+
+The datasheet and failure notes of the release were read against runs of
+the whole IP at tt that measured each supply pin and the mapped controller
+alone, by a reviewer who had no part in them.
+
+======  ==========================================================  ========  =================================================  ==========================================
+Case    Failing case                                                Severity  Fix                                                Test or run that covers it
+======  ==========================================================  ========  =================================================  ==========================================
+H1      The Power section gave 5.2 uW of 7.55 uW to the mapped      low       The split is withdrawn; the cause of the 12.77 uW  none: no run measures each block.
+        controller, which draws 0.026 uW idle at 20 kHz.                      reading is stated as untraced.
+======  ==========================================================  ========  =================================================  ==========================================

@@ -414,14 +414,13 @@ supply current with either replica at its operating point (103.1 nA at
 code 2 and 102.9 nA against 102.6 nA at code 15, schematic), so the
 difference lies elsewhere in the whole-IP run.
 
-The rise follows the controller, not the clamp. After the dim wait and
+The reading follows the controller's dim timing, not the clamp. After the dim wait and
 settle of the controller changed from 1000 and 200 cycles to 600 and 600,
 the bench read 7.55 uW in the fresh-clone sign-off of commit 8923165, and
 12.77 uW on the same tree with the old two constants (``signoff sim
 signoff/akeril.toml quiescent --corner tt``). The quiescent deck takes the
-controller as Yosys-mapped kit gates at transistor level, so about 5.2 uW
-comes and goes with the mapped netlist, five times the logic's budget of
-1 uW. Which gates draw it, and in which state, has not been traced.
+controller as Yosys-mapped kit gates at transistor level. The cause of the
+12.77 uW reading has not been traced.
 
 Stored code parted from the operating-point search
 --------------------------------------------------
