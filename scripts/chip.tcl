@@ -35,11 +35,15 @@ proc chip::deck {title header currents setting options} {
         lappend lines [rowbench::slurp [file join $root spice $name.spice]]
     }
 
-    # Supplies and references
-    lappend lines "vsupply vpwr 0 {vdd}" "vsupplyh vpwrh 0 {vddh}" \
+    # Supplies and references, steady or ramped from 0 V
+    set supplies [list "{vdd}" "{vddh}" [expr {[dict get $setting range] ? "{vdd}" : 0}]]
+    if {[dict exists $options ramp]} {
+        set supplies [dict get $options ramp]
+    }
+    lassign $supplies supply supplyh range_level
+    lappend lines "vsupply vpwr 0 $supply" "vsupplyh vpwrh 0 $supplyh" \
         "iref vpwr iref_pix 10n" "istim 0 iref_stim 1u" \
-        "rrange range_src range 1k" \
-        "vrange range_src 0 [expr {[dict get $setting range] ? "{vdd}" : 0}]"
+        "rrange range_src range 1k" "vrange range_src 0 $range_level"
 
     # Photodiodes and EDGE loads
     lassign [rowbench::photodiodes $currents] diodes pds edges
@@ -84,17 +88,20 @@ proc chip::idle_inputs {} {
     return $inputs
 }
 
-# Control lines of a search, which stops at the longest search or once
-# the delayed CAL_DONE or CAL_FAIL crosses half the supply
-proc chip::search_control {range supply} {
+# Control lines of a search, which stops at the longest search after its
+# start or once the delayed CAL_DONE or CAL_FAIL crosses half the supply
+proc chip::search_control {range supply {start 0} {initial ""}} {
     variable search_stops
     set tmax [dict get $rowbench::ranges $range tmax]
-    set stop [dict get $search_stops $range]
+    set stop [expr {$start + [dict get $search_stops $range]}]
     set half [expr {0.5 * $supply}]
+    if {$initial ni {"" uic}} {
+        error "unknown initial condition $initial"
+    }
     return [list \
         "stop when v(done_late) > $half" \
         "stop when v(fail_late) > $half" \
-        "tran $tmax $stop 0 $tmax" \
+        [string trim "tran $tmax $stop 0 $tmax $initial"] \
         "let last = length(time) - 1" \
         "let search_end = time\[last\]" \
         "echo \"search_s = \$&search_end\"" \

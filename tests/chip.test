@@ -59,12 +59,12 @@ test search-result-11 {an empty log fails} -body {
 test search-control-1 {the dim search stops at half the supply or at the whole IP's longest search} {
     lrange [chip::search_control dim 1.8] 0 2
 } [list {stop when v(done_late) > 0.9} {stop when v(fail_late) > 0.9} \
-    "tran 100e-6 [dict get $chip::search_stops dim] 0 100e-6"]
+    "tran 100e-6 [expr {[dict get $chip::search_stops dim]}] 0 100e-6"]
 
 test search-control-2 {the bright search at another supply} {
     lrange [chip::search_control bright 1.62] 0 2
 } [list {stop when v(done_late) > 0.81} {stop when v(fail_late) > 0.81} \
-    "tran 20e-6 [dict get $chip::search_stops bright] 0 20e-6"]
+    "tran 20e-6 [expr {[dict get $chip::search_stops bright]}] 0 20e-6"]
 
 test search-control-3 {an unknown range fails} -body {
     chip::search_control medium 1.8
