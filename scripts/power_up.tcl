@@ -3,7 +3,7 @@
 source [file join [file dirname [file normalize [info script]]] rowbench.tcl]
 
 namespace eval power_up {
-    variable usage "usage: tclsh power_up.tcl bright|dim CAL_MS ?-settled?"
+    variable usage "usage: tclsh power_up.tcl bright|dim CAL_MS"
 
     # VDDA, VDDH and RANGE rise from 0 V in 1 us with every node at 0 V.
     # RST_N is held low through the ramp and released at 0.1 ms, and CAL
@@ -122,10 +122,6 @@ proc power_up::search {range cal_time name} {
 
 proc power_up::main {argv} {
     variable usage
-    set settled [expr {[lindex $argv end] eq "-settled"}]
-    if {$settled} {
-        set argv [lrange $argv 0 end-1]
-    }
     if {[llength $argv] != 2} {
         error $usage
     }
@@ -136,7 +132,6 @@ proc power_up::main {argv} {
     set cal_time [expr {1e-3 * $cal_ms}]
     set setting [dict get $rowbench::ranges $range]
     set supply [rowbench::env SIGNOFF_VDD]
-    set temp [rowbench::env SIGNOFF_TEMP]
     set logs {}
 
     # Search on the cold row, at the corner's own temperature and supply
@@ -149,21 +144,14 @@ proc power_up::main {argv} {
     puts "power_up_code = [dict get $cold code]"
     puts "power_up_failed = [dict get $cold failed]"
 
-    # Operating-point search of the settled row at the same conditions
-    set trim [rowbench::search $setting $temp search $supply]
-    lappend logs search [dict get $trim log]
-    rowbench::print_counts "" [dict get $trim counts]
-    puts "op_code = [dict get $trim code]"
-
-    # The logic's search on the settled row, where asked
-    if {$settled} {
-        set logic [chip::logic_search $range [rowbench::slurp [rowbench::env SIGNOFF_HEADER]] \
-            $supply settled_search]
-        lappend logs settled_search [dict get $logic log]
-        puts "settled_code = [dict get $logic code]"
-        puts "settled_failed = [dict get $logic failed]"
-        puts "code_difference = [expr {[dict get $cold code] - [dict get $logic code]}]"
-    }
+    # The logic's search on the settled row of the same draw, from its
+    # operating point at the same conditions
+    set logic [chip::logic_search $range [rowbench::slurp [rowbench::env SIGNOFF_HEADER]] \
+        $supply settled_search]
+    lappend logs settled_search [dict get $logic log]
+    puts "settled_code = [dict get $logic code]"
+    puts "settled_failed = [dict get $logic failed]"
+    puts "code_difference = [expr {[dict get $cold code] - [dict get $logic code]}]"
 
     # Bar at the code that the cold row's search stored
     set window [dict get $rowbench::windows $range]
@@ -176,8 +164,8 @@ proc power_up::main {argv} {
     set draw [rowbench::sample $logs]
     puts "draw_mp2_30_mv = [format %.3f [expr {1000.0 * [lindex $draw 1]}]]"
     rowbench::report_cpu
-    if {[dict get $cold failed]} {
-        error "the logic's search after power-up failed"
+    if {[dict get $cold failed] || [dict get $logic failed]} {
+        error "the logic's search failed"
     }
 }
 

@@ -594,22 +594,19 @@ proc rowbench::deck {title header currents setting code control options} {
     return [join $lines \n]
 }
 
-# Operating-point search under uniform light, one run, at 1.8 V unless given
-proc rowbench::search {setting temp name {supply ""}} {
+# Operating-point search under uniform light, one run
+proc rowbench::search {setting temp name} {
     variable search_vdd
-    if {$supply eq ""} {
-        set supply $search_vdd
-    }
-    set header [retarget [slurp [env SIGNOFF_HEADER]] $temp $supply]
+    set header [retarget [slurp [env SIGNOFF_HEADER]] $temp $search_vdd]
     set lit [dict get $setting lit]
     set view [dict get [cells] view]
     set control [search_lines $view xrow {vtrim0 vtrim1 vtrim2 vtrim3} \
-        {trim0 trim1 trim2 trim3} $supply]
+        {trim0 trim1 trim2 trim3} $search_vdd]
     lappend control {*}[draw_lines $view xrow]
     set text [deck "row trim search at $temp C" $header [currents uniform $lit $lit 50] \
         $setting 0 $control {}]
     set log [simulate $name $text]
-    set counts [search_counts $log $supply]
+    set counts [search_counts $log $search_vdd]
     set result [trim_rule $counts]
     dict set result counts $counts
     dict set result log $log
