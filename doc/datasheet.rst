@@ -104,8 +104,9 @@ Trim search
 -----------
 
 Run a search once for each range, with the row under uniform light at the
-range's lit level (25 nA bright, 10 pA dim). Set RANGE, keep it steady, and
-raise CAL. The controller latches RANGE, raises BUSY and clears CAL_DONE and
+range's lit level (25 nA bright, 10 pA dim). Wait at least 200 ms after
+VDDA is within its range before you raise CAL. Set RANGE, keep it steady,
+and raise CAL. The controller latches RANGE, raises BUSY and clears CAL_DONE and
 CAL_FAIL. It then holds a wait, and for each code from 0 up a settle with
 EDGE ignored and a watch of 20 cycles. A pixel that fires during the watch
 raises the code and starts a new settle. The first quiet watch stores that
@@ -142,6 +143,15 @@ only while BUSY is low.
 In the sign-off run of commit 0a696ff (see Results) the search stored
 code 2 in both ranges on every mismatch draw of the row benches, and code 1
 in the whole-IP bench, which runs without mismatch.
+
+Raised sooner after power-up, a search stores a code too many, because the
+photoreceptors and mirror diodes of a cold row are still settling
+(doc/power_up.rst). In ``make power-up`` on commit 0b5170e (extracted row)
+a dim search raised 0.3 ms after power-up stored one or two codes more than
+on the settled row on every draw, and one raised at 100 ms stored the
+settled row's code on every draw at the three corners. A bright search
+raised at 200 ms did so too. The row power_up_code holds a dim search
+raised at 200 ms to the settled row's code (see Results).
 
 Pulse pair
 ----------

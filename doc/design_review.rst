@@ -426,11 +426,14 @@ Review of the released documents
 
 The datasheet and failure notes of the release were read against runs of
 the whole IP at tt that measured each supply pin and the mapped controller
-alone, by a reviewer who had no part in them.
+alone, and the dim search was raised on a row started cold, by a reviewer
+who had no part in them.
 
 ======  ==========================================================  ========  =================================================  ==========================================
 Case    Failing case                                                Severity  Fix                                                Test or run that covers it
 ======  ==========================================================  ========  =================================================  ==========================================
 H1      The Power section gave 5.2 uW of 7.55 uW to the mapped      low       The split is withdrawn; the cause of the 12.77 uW  none: no run measures each block.
         controller, which draws 0.026 uW idle at 20 kHz.                      reading is stated as untraced.
+H2      A dim search raised at power-up stores a code too many,     high      Wait 200 ms after power-up before CAL.             ``make power-up``; power_up rows.
+        and the dim bar then loses its boundaries at ff_hot.
 ======  ==========================================================  ========  =================================================  ==========================================

@@ -540,3 +540,30 @@ Fix: a pair of pixels, lit and unlit, joined by the lit one's Ms, as the
 row joins them. Lambda squared is the lateral current over the difference
 of the two vertical currents, 1.047 in the bright range at tt, and the
 profile now agrees within 1.8% at tt.
+
+Trim search raised at power-up
+------------------------------
+
+A dim search raised 0.3 ms after VDDA rose from 0 V, as soon as the logic
+takes CAL, stored 3 where the logic's search on the settled row of the same
+draw stored 2 at tt and ff_hot, and 4 against 2 at ss_cold, on every draw.
+At those codes the dim bar flagged no pixel on draw 2 at ss_cold and on
+draw 5 at ff_hot, and missed one boundary on draws 4, 7 and 8 at ff_hot
+(``make power-up`` on commit 0b5170e, extracted row, doc/power_up.rst).
+A bright search raised at 0.3 ms stored 3 against 2 on two draws at tt and
+all three at ss_cold, though the bright bar held there. Every row bench and
+the whole-IP bench start their searches from the row's operating point, so
+none of them had raised CAL on a cold row.
+
+The supply ramp lifts each photoreceptor node with it, and in the dim range
+only the 10.5 pA of the pixel brings it down, after which the vertical
+current charges the mirror diode's gate from zero. Pixels fire until both
+have settled, about 150 ms after power-up at ss_cold, while the dim search
+watches code 1 at 91 ms after CAL.
+
+Fix: no change to the circuit or the logic. The datasheet asks you to wait
+at least 200 ms after VDDA is within its range before you raise CAL. In the
+same sweep every dim draw stored the settled row's code with CAL at 100 ms,
+the last miss being at 60 ms at ss_cold, and every bright draw at 200 ms.
+The rows power_up_code, power_up_boundary and power_up_false run the dim
+search raised at 200 ms on the dim rows' draws at the three corners.
