@@ -182,8 +182,11 @@ Results
 Every figure below was measured in one run of ``.ci/run`` on a fresh clone
 of commit 0a696ff (CI 0a696ff in the table), which runs
 ``signoff run -j 8`` on both configurations. Both ended in SIGNOFF PASS,
-and ``signoff run --release`` on each then ended in SIGNOFF PASS too.
-The View column says what was simulated:
+and ``signoff run --release`` on each then ended in SIGNOFF PASS too. The
+three power_up rows come from the same run on a fresh clone of commit
+59f7fc5 (CI 59f7fc5), which ended in SIGNOFF PASS on both configurations
+and gave the same figure for every other row. The View column says what
+was simulated:
 
 - extracted row: the six drawn slices and the drawn bias generator,
   extracted with their wiring capacitance, with pixels 49 and 50 from the
@@ -315,6 +318,24 @@ The View column says what was simulated:
      - 7.55 uW
      - extracted row, controller as mapped kit gates
      - CI 0a696ff
+   * - power_up_code
+     - the settled row's code
+     - tt, ss_cold, ff_hot, 3 draws each
+     - dim search raised 200 ms after power-up: code 2 in all 9 runs, as on the settled row
+     - extracted row
+     - CI 59f7fc5 (doc/power_up.rst)
+   * - power_up_boundary
+     - 1 px
+     - tt, ss_cold, ff_hot, 3 draws each
+     - 0 px in all 9 runs, dim bar at that code
+     - extracted row
+     - CI 59f7fc5
+   * - power_up_false
+     - 0 px
+     - tt, ss_cold, ff_hot, 3 draws each
+     - 0 px in all 9 runs
+     - extracted row
+     - CI 59f7fc5
    * - electrode_residual (stretch)
      - 50 mV
      - tt, ss_cold, ff_hot, each at 45 C

@@ -36,7 +36,9 @@ The sweep took about 13 CPU hours, so it runs outside CI.
 The row power_up_code of signoff/akeril.toml runs the same bench in the
 dim range with CAL at 200 ms, and the rows power_up_boundary and
 power_up_false judge its dim bar at the stored code with the limits of the
-dim rows.
+dim rows. In the fresh-clone run of ``.ci/run`` on commit 59f7fc5 all nine
+runs stored code 2, as on the settled row, and the dim bar showed no
+boundary error and no false pixel.
 
 Results
 -------

@@ -26,12 +26,14 @@ search under uniform light and stored per range.
 ## Results
 
 The figures below come from one run of `.ci/run` on a fresh clone of commit
-0a696ff (2026-12-22), which builds everything and runs `signoff run -j 8` on
+59f7fc5 (2026-12-22), which builds everything and runs `signoff run -j 8` on
 both configurations. Both ended in SIGNOFF PASS: signoff/akeril.toml with
-all 22 rows met and its three planted faults caught, and
-signoff/slice8.toml with DRC, LVS, slice_edge and its planted fault. In
-the same clone, `signoff run --release` on each configuration then ended
-in SIGNOFF PASS as well. The two items left in `signoff/pending` are the
+all 25 rows met (the specification's 22 and the project's three rows of
+the search after power-up) and its three planted faults caught, and
+signoff/slice8.toml with DRC, LVS, slice_edge and its planted fault. Every
+figure of the 22 rows was the same as in the fresh-clone run of commit
+0a696ff, after which `signoff run --release` on each configuration ended
+in SIGNOFF PASS; the release runs were not repeated on 59f7fc5. The two items left in `signoff/pending` are the
 project's own (the mirror's 1% design budget and CI's time), not rows of
 the specification. Rows of `signoff/akeril.toml` run with six drawn
 slices (pixels 1 to 48) and the drawn bias generator, extracted with their
@@ -57,6 +59,7 @@ which CI prints.
 | quiescent_power | 20 uW at tt | 7.55 uW (12.77 uW with the controller's earlier dim timing; see doc/failures.rst) | met |
 | logic_bench, logic_reset | 0, 0 | 0 failed checks, 0 unknown outputs | met |
 | slice_edge (drawn slice) | 0 px, 3 draws a corner | 0 in all 9 runs at the logic's code, extracted slice and bias generator; SIGNOFF PASS for signoff/slice8.toml | met |
+| power_up_code, power_up_boundary, power_up_false | same code as the settled row, 1 px, 0 px, 3 draws a corner | dim search raised 200 ms after power-up: code 2 as on the settled row, 0 px and no false pixel in all 9 runs (doc/power_up.rst) | met |
 | electrode_residual (stretch) | 50 mV at 45 C | below 1e-13 mV | met |
 | model_profile | 10% of the swing at each corner | 1.77% (tt), 3.27% (ss_cold), 1.76% (ff_hot), model against the extracted row (doc/model.rst) | met |
 | logic_routed, logic_slack_slow, logic_slack_fast | 0 violations, 0 ns, 0 ns | 0 violations, 0.848 ns (slow), 0.104 ns (fast), worst of setup and hold on the routed netlist | met |
@@ -109,24 +112,24 @@ The cases come from `make pixel_mirror pixel_trip pixel_leak pixel_ratio
 trim_leak pixel_release` on the schematic (2026-12-21), and stim-short from
 the fresh-clone run. pixel_mirror stays listed (case_pixel_mirror).
 
-The whole of `.ci/run` took 53.5 minutes of wall time on 8 cores in that
-run (63.6 in a later fresh-clone run of 23e9136, whose figures were the
-same), about 43 of them in the sign-off of `signoff/akeril.toml` (40 in its
-rows, 3.4 in its faults) and 11 in that of `signoff/slice8.toml`, against
-an aim of 30 (listed as cpu_time). The row benches run the logic's
-co-simulated search on every draw. The command benches of
-`signoff/akeril.toml` alone took 258 CPU minutes, so a 2-core machine
-would need well over 2 hours. The CPU minutes of one run of each long bench
-were:
+The whole of `.ci/run` took 45.9 minutes of wall time and 303 CPU minutes
+on 8 cores in that run, 41.5 of them in the sign-off of
+`signoff/akeril.toml` (39.8 in its rows, 1.7 in its faults) and 4.5 in the
+checks of `signoff/slice8.toml`, against an aim of 30 (listed as
+cpu_time). The row benches run the logic's co-simulated search on every
+draw. The command benches of `signoff/akeril.toml` took 262 CPU minutes
+besides the flow, so a 2-core machine would need well over 2 hours. The
+CPU minutes of one run of each long bench were:
 
 | Bench | CPU minutes a run |
 |---|---|
-| system | 9.0 (tt), 8.1 (ss_cold), 7.9 (ff_hot) |
-| row_bright | 16.7 to 19.3 at tt (with the 10 C and 45 C searches), 7.4 to 9.4 elsewhere |
-| row_dim | 14.0 to 15.2 at tt, 6.1 to 7.6 elsewhere |
-| row_noise | 6.5 to 8.0 |
-| model_profile | 0.3 to 0.6 |
-| logic_flow | about 5 (one core) |
+| system | 7.4 (tt), 6.7 (ss_cold), 6.2 (ff_hot) |
+| row_bright | 12.6 to 14.4 at tt (with the 10 C and 45 C searches), 5.2 to 6.6 elsewhere |
+| row_dim | 8.5 to 10.1 at tt, 3.7 to 4.7 elsewhere |
+| row_noise | 3.6 to 4.9 |
+| power_up | 9.1 to 10.4 (tt), 11.5 to 12.0 (ss_cold), 6.4 to 8.1 (ff_hot) |
+| model_profile | 0.2 to 0.3 |
+| logic_flow | about 5 (one core), not timed in that run |
 
 ### Extracted slices in the row
 
@@ -245,6 +248,16 @@ draws at each corner as well, outside CI (doc/system_draws.rst):
 
     make system-draws
 
+A search must not be raised before the row has settled after power-up,
+so the datasheet asks for at least 200 ms between VDDA in its range and
+CAL. This raises the logic's search at 0.3, 30, 60 and 100 ms (dim) and 0.3 and
+200 ms (bright) after VDDA rises from 0 V, on the whole IP with fixed draws
+at each corner, and compares the stored code with the search on the
+settled row of the same draw (doc/power_up.rst). It takes about 13 CPU
+hours, so it runs outside CI:
+
+    make power-up
+
 The release case prints how long a dim pixel takes to release against the
 distance of its threshold below the code under watch, beside the dim settle
 (doc/threshold_window.rst):
@@ -269,9 +282,9 @@ draws both and runs DRC, LVS and the extraction:
 | benches/ | ngspice decks, the Icarus benches in benches/logic, review cases in benches/cases |
 | scripts/ | measurements and bench runners (Tcl) |
 | signoff/ | the configurations of the whole IP (models) and the drawn slice (analog), the locked limits and the pending list; `make test` signs off every configuration here |
-| sweeps/ | configurations of the sweeps outside sign-off: the passive corners of `make crossings`, the whole IP on draws of `make system-draws` and the copies' mismatch of `make model-search` |
+| sweeps/ | configurations of the sweeps outside sign-off: the passive corners of `make crossings`, the whole IP on draws of `make system-draws`, the copies' mismatch of `make model-search` and the searches after power-up of `make power-up` |
 | tests/ | tcltest suites, test inputs in tests/cases, planted faults in tests/faults |
-| doc/ | datasheet and its plots, design review, design failures, threshold window, layout, row model |
+| doc/ | datasheet and its plots, design review, design failures, threshold window, layout, row model, search after power-up |
 
 ## References
 
