@@ -27,7 +27,6 @@ proc power_up::ramps {setting} {
 
 # Options of the whole-IP deck for a search raised at a time after power-up
 proc power_up::options {range cal_time supply} {
-    variable ramp
     variable reset_release
     variable cal_length
     variable earliest_cal
