@@ -35,10 +35,14 @@ proc chip::deck {title header currents setting options} {
         lappend lines [rowbench::slurp [file join $root spice $name.spice]]
     }
 
-    # Supplies and references, steady or ramped from 0 V
+    # Supplies and references, steady or ramped from 0 V over the given time
     set supplies [list "{vdd}" "{vddh}" [expr {[dict get $setting range] ? "{vdd}" : 0}]]
     if {[dict exists $options ramp]} {
-        set supplies [dict get $options ramp]
+        set ramped {}
+        foreach level $supplies {
+            lappend ramped "pwl(0 0 [dict get $options ramp] $level)"
+        }
+        set supplies $ramped
     }
     lassign $supplies supply supplyh range_level
     lappend lines "vsupply vpwr 0 $supply" "vsupplyh vpwrh 0 $supplyh" \

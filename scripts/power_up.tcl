@@ -18,22 +18,15 @@ namespace eval power_up {
     variable shortest_code 1e-6
 }
 
-# Supply and RANGE ramps from 0 V, as extra deck lines
-proc power_up::ramps {setting} {
-    variable ramp
-    set range_level [expr {[dict get $setting range] ? "{vdd}" : 0}]
-    return [list "pwl(0 0 $ramp {vdd})" "pwl(0 0 $ramp {vddh})" "pwl(0 0 $ramp $range_level)"]
-}
-
 # Options of the whole-IP deck for a search raised at a time after power-up
 proc power_up::options {range cal_time supply} {
+    variable ramp
     variable reset_release
     variable cal_length
     variable earliest_cal
     if {![string is double -strict $cal_time] || $cal_time < $earliest_cal} {
         error "CAL at $cal_time s: it can rise no sooner than $earliest_cal s after power-up"
     }
-    set setting [dict get $rowbench::ranges $range]
     set view [dict get [rowbench::cells] view]
     set trims {v(xtop.trim0) v(xtop.trim1) v(xtop.trim2) v(xtop.trim3)}
     set control [list {*}[chip::search_control $range $supply $cal_time uic] \
@@ -43,7 +36,7 @@ proc power_up::options {range cal_time supply} {
         [list cal [rowbench::pulse $cal_time [expr {$cal_time + $cal_length}]]]]
     set release [expr {$reset_release + 10e-9}]
     return [dict create inputs $inputs control $control reltol 3e-3 klu 1 \
-        ramp [ramps $setting] reset "pwl(0 0 $reset_release 0 $release {vdd})" \
+        ramp $ramp reset "pwl(0 0 $reset_release 0 $release {vdd})" \
         extra_lines [chip::search_delays] \
         save [list v(done_late) v(fail_late) v(cal_done) v(cal_fail) \
             v(tout0) v(tout1) v(tout2) v(tout3) {*}$trims]]
